@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 320 -30 2 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 320 30 2 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l19 lab=ibias}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l20 lab=vss}
-T {tail unit, low range} 340 -20 0 0 0.2 0.2 {}
+T {tail unit, both ranges} 340 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=MT2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 320 130 2 0 {name=l21 lab=tail}
 C {devices/lab_pin.sym} 320 190 2 0 {name=l22 lab=vss}
@@ -54,16 +54,16 @@ C {devices/lab_pin.sym} 320 320 2 0 {name=l28 lab=vss}
 T {tail unit} 340 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=MT4 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 320 450 2 0 {name=l29 lab=tail}
-C {devices/lab_pin.sym} 320 510 2 0 {name=l30 lab=tail_sw}
+C {devices/lab_pin.sym} 320 510 2 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 320 480 2 0 {name=l32 lab=vss}
-T {tail unit, high range} 340 460 0 0 0.2 0.2 {}
+T {tail unit} 340 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 640 0 0 {name=MT5 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 320 610 2 0 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 320 670 2 0 {name=l34 lab=tail_sw}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l35 lab=ibias}
 C {devices/lab_pin.sym} 320 640 2 0 {name=l36 lab=vss}
-T {tail unit} 340 620 0 0 0.2 0.2 {}
+T {tail unit, high range} 340 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MT6 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 320 770 2 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 320 830 2 0 {name=l38 lab=tail_sw}
@@ -117,26 +117,26 @@ C {devices/lab_pin.sym} 320 2050 2 0 {name=l69 lab=tail_sw}
 C {devices/lab_pin.sym} 320 2110 2 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 280 2080 0 0 {name=l71 lab=range}
 C {devices/lab_pin.sym} 320 2080 2 0 {name=l72 lab=vss}
-T {source switch, few mV at 0.55 V gate} 340 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+T {source switch, mV drop at 0.55 V gate} 340 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 620 -30 2 0 {name=l73 lab=out}
 C {devices/lab_pin.sym} 620 30 2 0 {name=l74 lab=tail}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l75 lab=vout}
 C {devices/lab_pin.sym} 620 0 2 0 {name=l76 lab=vss}
-T {WL=8: offset, body effect lifts VGS} 640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+T {16 um2 for offset, VGS above load VSG} 640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 620 130 2 0 {name=l77 lab=mir}
 C {devices/lab_pin.sym} 620 190 2 0 {name=l78 lab=tail}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l79 lab=vref}
 C {devices/lab_pin.sym} 620 160 2 0 {name=l80 lab=vss}
 T {matched to M1} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=M3 L=6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=M3 L=6 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 620 450 2 0 {name=l81 lab=vout}
 C {devices/lab_pin.sym} 620 510 2 0 {name=l82 lab=out}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l83 lab=mir}
 C {devices/lab_pin.sym} 620 480 2 0 {name=l84 lab=vout}
-T {lvt: VSG 100 mV below VGS of pair} 640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=M4 L=6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+T {lvt, 15 um2 for offset} 640 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=M4 L=6 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 620 610 2 0 {name=l85 lab=vout}
 C {devices/lab_pin.sym} 620 670 2 0 {name=l86 lab=mir}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l87 lab=mir}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 920 130 2 0 {name=l93 lab=n1_p}
 C {devices/lab_pin.sym} 920 190 2 0 {name=l94 lab=n1}
 C {devices/lab_pin.sym} 880 160 0 0 {name=l95 lab=out}
 C {devices/lab_pin.sym} 920 160 2 0 {name=l96 lab=vout}
-T {L=4: leakage at ff, 70 C below starving current} 940 140 0 0 0.2 0.2 {}
+T {L=1: leakage at ff, 70 C below starving current} 940 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 320 0 0 {name=MN5 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 920 290 2 0 {name=l97 lab=n1}
 C {devices/lab_pin.sym} 920 350 2 0 {name=l98 lab=starve}
@@ -171,13 +171,13 @@ C {devices/lab_pin.sym} 920 610 2 0 {name=l105 lab=starve}
 C {devices/lab_pin.sym} 920 670 2 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 880 640 0 0 {name=l107 lab=ibias}
 C {devices/lab_pin.sym} 920 640 2 0 {name=l108 lab=vss}
-T {starving unit, low range} 940 620 0 0 0.2 0.2 {}
+T {starving unit, both ranges} 940 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MS2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 920 770 2 0 {name=l109 lab=starve}
 C {devices/lab_pin.sym} 920 830 2 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l111 lab=ibias}
 C {devices/lab_pin.sym} 920 800 2 0 {name=l112 lab=vss}
-T {starving unit, low range} 940 780 0 0 0.2 0.2 {}
+T {starving unit} 940 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 960 0 0 {name=MS3 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 920 930 2 0 {name=l113 lab=starve}
 C {devices/lab_pin.sym} 920 990 2 0 {name=l114 lab=starve_sw}
@@ -201,25 +201,25 @@ C {devices/lab_pin.sym} 1220 -30 2 0 {name=l125 lab=vout}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l126 lab=n2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l127 lab=n1}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l128 lab=vout}
-T {strong pull-up: early trip on release} 1240 -20 0 0 0.2 0.2 {}
+T {lvt pull-up, trip above mid-supply} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MN7 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 1220 130 2 0 {name=l129 lab=n2}
 C {devices/lab_pin.sym} 1220 190 2 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l131 lab=n1}
 C {devices/lab_pin.sym} 1220 160 2 0 {name=l132 lab=vss}
-T {weak pull-down} 1240 140 0 0 0.2 0.2 {}
+T {standard Vt, low leakage} 1240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 480 0 0 {name=MP8 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 1220 450 2 0 {name=l133 lab=vout}
 C {devices/lab_pin.sym} 1220 510 2 0 {name=l134 lab=stop_p}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l135 lab=lv}
 C {devices/lab_pin.sym} 1220 480 2 0 {name=l136 lab=vout}
-T {supply-valid gate} 1240 460 0 0 0.2 0.2 {}
+T {supply-valid gate, L=2 for leakage} 1240 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 640 0 0 {name=MP9 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 1220 610 2 0 {name=l137 lab=stop_p}
 C {devices/lab_pin.sym} 1220 670 2 0 {name=l138 lab=stop}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l139 lab=n2}
 C {devices/lab_pin.sym} 1220 640 2 0 {name=l140 lab=vout}
-T {drives 5 fF plus wire} 1240 620 0 0 0.2 0.2 {}
+T {L=2: leakage at ff, 70 C} 1240 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MN8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 1220 770 2 0 {name=l141 lab=stop}
 C {devices/lab_pin.sym} 1220 830 2 0 {name=l142 lab=vss}
@@ -237,54 +237,54 @@ C {devices/lab_pin.sym} 1520 -30 2 0 {name=l149 lab=vout}
 C {devices/lab_pin.sym} 1520 30 2 0 {name=l150 lab=valid}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l151 lab=vout}
 C {devices/lab_pin.sym} 1520 0 2 0 {name=l152 lab=vss}
-T {level shift, one VGS with body effect} 1540 -20 0 0 0.2 0.2 {}
+T {level shift by one VGS} 1540 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MD2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 1520 130 2 0 {name=l153 lab=valid}
 C {devices/lab_pin.sym} 1520 190 2 0 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 1480 160 0 0 {name=l155 lab=ibias}
 C {devices/lab_pin.sym} 1520 160 2 0 {name=l156 lab=vss}
-T {bias unit} 1540 140 0 0 0.2 0.2 {}
+T {half unit sink} 1540 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=MD3 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 1520 290 2 0 {name=l157 lab=lv}
 C {devices/lab_pin.sym} 1520 350 2 0 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 1480 320 0 0 {name=l159 lab=valid}
 C {devices/lab_pin.sym} 1520 320 2 0 {name=l160 lab=vss}
-T {narrow and long: second VGS near 0.5 V} 1540 300 0 0 0.2 0.2 {}
+T {narrow and long: second VGS} 1540 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 480 0 0 {name=MD4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 1520 450 2 0 {name=l161 lab=vout}
 C {devices/lab_pin.sym} 1520 510 2 0 {name=l162 lab=lv}
 C {devices/lab_pin.sym} 1480 480 0 0 {name=l163 lab=mir}
 C {devices/lab_pin.sym} 1520 480 2 0 {name=l164 lab=vout}
-T {about a tenth of the load current} 1540 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 0 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {L=20: pull-up of a few nA} 1540 460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 0 0 0 {name=C1 m=1 value=2f}
 C {devices/lab_pin.sym} 1800 -30 2 0 {name=l165 lab=tail}
 C {devices/lab_pin.sym} 1800 30 2 0 {name=l166 lab=vss}
 T {wire-load estimate} 1820 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 160 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 160 0 0 {name=C2 m=1 value=2f}
 C {devices/lab_pin.sym} 1800 130 2 0 {name=l167 lab=mir}
 C {devices/lab_pin.sym} 1800 190 2 0 {name=l168 lab=vss}
-T {wire load} 1820 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 320 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate} 1820 150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 320 0 0 {name=C3 m=1 value=2f}
 C {devices/lab_pin.sym} 1800 290 2 0 {name=l169 lab=out}
 C {devices/lab_pin.sym} 1800 350 2 0 {name=l170 lab=vss}
-T {wire load} 1820 310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 480 0 0 {name=C4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate} 1820 310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 480 0 0 {name=C4 m=1 value=2f}
 C {devices/lab_pin.sym} 1800 450 2 0 {name=l171 lab=n1}
 C {devices/lab_pin.sym} 1800 510 2 0 {name=l172 lab=vss}
-T {wire load} 1820 470 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 640 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate} 1820 470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 640 0 0 {name=C5 m=1 value=2f}
 C {devices/lab_pin.sym} 1800 610 2 0 {name=l173 lab=n2}
 C {devices/lab_pin.sym} 1800 670 2 0 {name=l174 lab=vss}
-T {wire load} 1820 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 800 0 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate} 1820 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 800 0 0 {name=C6 m=1 value=2f}
 C {devices/lab_pin.sym} 1800 770 2 0 {name=l175 lab=lv}
 C {devices/lab_pin.sym} 1800 830 2 0 {name=l176 lab=vss}
-T {wire load} 1820 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 960 0 0 {name=C7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate} 1820 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 960 0 0 {name=C7 m=1 value=2f}
 C {devices/lab_pin.sym} 1800 930 2 0 {name=l177 lab=valid}
 C {devices/lab_pin.sym} 1800 990 2 0 {name=l178 lab=vss}
-T {wire load} 1820 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1120 0 0 {name=C8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate} 1820 950 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 1120 0 0 {name=C8 m=1 value=2f}
 C {devices/lab_pin.sym} 1800 1090 2 0 {name=l179 lab=starve}
 C {devices/lab_pin.sym} 1800 1150 2 0 {name=l180 lab=vss}
-T {wire load} 1820 1110 0 0 0.2 0.2 {}
+T {wire-load estimate} 1820 1110 0 0 0.2 0.2 {}

@@ -10,217 +10,217 @@ C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vbn}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=a1}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=a2}
-T {INPUT} -40 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=vin}
-C {devices/lab_pin.sym} 20 30 2 0 {name=l2 lab=clkb}
-C {devices/lab_pin.sym} 20 0 2 0 {name=l3 lab=vin}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l4 lab=clk}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M2 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 -30 2 0 {name=l5 lab=clkb}
-C {devices/lab_pin.sym} 280 30 2 0 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 280 0 2 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l8 lab=clk}
-T {NOR PAIR} -40 280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M3 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 2 0 {name=l9 lab=vin}
-C {devices/lab_pin.sym} 20 430 2 0 {name=l10 lab=pa1}
-C {devices/lab_pin.sym} 20 400 2 0 {name=l11 lab=vin}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l12 lab=clkb}
-T {2u fingers, series pair} -40 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 400 0 0 {name=M4 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 370 2 0 {name=l13 lab=pa1}
-C {devices/lab_pin.sym} 280 430 2 0 {name=l14 lab=a1}
-C {devices/lab_pin.sym} 280 400 2 0 {name=l15 lab=vin}
-C {devices/lab_pin.sym} 240 400 0 0 {name=l16 lab=d2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 400 0 0 {name=M5 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 370 2 0 {name=l17 lab=a1}
-C {devices/lab_pin.sym} 540 430 2 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 540 400 2 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l20 lab=clkb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 400 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 2 0 {name=l21 lab=a1}
-C {devices/lab_pin.sym} 800 430 2 0 {name=l22 lab=vss}
-C {devices/lab_pin.sym} 800 400 2 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 760 400 0 0 {name=l24 lab=d2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 400 0 0 {name=M7 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 370 2 0 {name=l25 lab=vin}
-C {devices/lab_pin.sym} 1060 430 2 0 {name=l26 lab=pa2}
-C {devices/lab_pin.sym} 1060 400 2 0 {name=l27 lab=vin}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l28 lab=clk}
-T {2u fingers, series pair} 1000 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=M8 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 370 2 0 {name=l29 lab=pa2}
-C {devices/lab_pin.sym} 1320 430 2 0 {name=l30 lab=a2}
-C {devices/lab_pin.sym} 1320 400 2 0 {name=l31 lab=vin}
-C {devices/lab_pin.sym} 1280 400 0 0 {name=l32 lab=d1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M9 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 2 0 {name=l33 lab=a2}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 20 600 2 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l36 lab=clk}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 600 0 0 {name=M10 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 570 2 0 {name=l37 lab=a2}
-C {devices/lab_pin.sym} 280 630 2 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 280 600 2 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 240 600 0 0 {name=l40 lab=d1}
-T {DELAY 1} -40 780 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 2 0 {name=l41 lab=vin}
-C {devices/lab_pin.sym} 20 930 2 0 {name=l42 lab=y1}
-C {devices/lab_pin.sym} 20 900 2 0 {name=l43 lab=vin}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l44 lab=a1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 900 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 870 2 0 {name=l45 lab=y1}
-C {devices/lab_pin.sym} 280 930 2 0 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 280 900 2 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 240 900 0 0 {name=l48 lab=a1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 900 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 870 2 0 {name=l49 lab=vin}
-C {devices/lab_pin.sym} 540 930 2 0 {name=l50 lab=x1}
-C {devices/lab_pin.sym} 540 900 2 0 {name=l51 lab=vin}
-C {devices/lab_pin.sym} 500 900 0 0 {name=l52 lab=y1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 900 0 0 {name=M14 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 870 2 0 {name=l53 lab=x1}
-C {devices/lab_pin.sym} 800 930 2 0 {name=l54 lab=w1}
-C {devices/lab_pin.sym} 800 900 2 0 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 760 900 0 0 {name=l56 lab=y1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 900 0 0 {name=M15 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 870 2 0 {name=l57 lab=w1}
-C {devices/lab_pin.sym} 1060 930 2 0 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 1060 900 2 0 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 1020 900 0 0 {name=l60 lab=vbn}
-T {L=2u: starving from vbn} 1000 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 900 0 0 {name=M16 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 870 2 0 {name=l61 lab=w1}
-C {devices/lab_pin.sym} 1320 930 2 0 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 1320 900 2 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1280 900 0 0 {name=l64 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=M17 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 2 0 {name=l65 lab=w1}
-C {devices/lab_pin.sym} 20 1130 2 0 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 20 1100 2 0 {name=l67 lab=vss}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l68 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1100 0 0 {name=M18 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 1070 2 0 {name=l69 lab=w1}
-C {devices/lab_pin.sym} 280 1130 2 0 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 280 1100 2 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 240 1100 0 0 {name=l72 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1100 0 0 {name=M19 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 1070 2 0 {name=l73 lab=w1}
-C {devices/lab_pin.sym} 540 1130 2 0 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 540 1100 2 0 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l76 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1100 0 0 {name=M20 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 1070 2 0 {name=l77 lab=w1}
-C {devices/lab_pin.sym} 800 1130 2 0 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 800 1100 2 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 760 1100 0 0 {name=l80 lab=vbn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1070 2 0 {name=l81 lab=x1}
-C {devices/lab_pin.sym} 1040 1130 2 0 {name=l82 lab=vss}
-T {sets the dead time} 1000 1150 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1300 1100 0 0 {name=C3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 1070 2 0 {name=l83 lab=x1}
-C {devices/lab_pin.sym} 1300 1130 2 0 {name=l84 lab=vss}
-T {wire-load estimate} 1260 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 2 0 {name=l85 lab=vin}
-C {devices/lab_pin.sym} 20 1330 2 0 {name=l86 lab=z1}
-C {devices/lab_pin.sym} 20 1300 2 0 {name=l87 lab=vin}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l88 lab=x1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1300 0 0 {name=M22 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 1270 2 0 {name=l89 lab=z1}
-C {devices/lab_pin.sym} 280 1330 2 0 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 280 1300 2 0 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 240 1300 0 0 {name=l92 lab=x1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 1270 2 0 {name=l93 lab=vin}
-C {devices/lab_pin.sym} 540 1330 2 0 {name=l94 lab=d1}
-C {devices/lab_pin.sym} 540 1300 2 0 {name=l95 lab=vin}
-C {devices/lab_pin.sym} 500 1300 0 0 {name=l96 lab=z1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1300 0 0 {name=M24 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 1270 2 0 {name=l97 lab=d1}
-C {devices/lab_pin.sym} 800 1330 2 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 800 1300 2 0 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 760 1300 0 0 {name=l100 lab=z1}
-T {DELAY 2} -40 1480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 2 0 {name=l101 lab=vin}
-C {devices/lab_pin.sym} 20 1630 2 0 {name=l102 lab=y2}
-C {devices/lab_pin.sym} 20 1600 2 0 {name=l103 lab=vin}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l104 lab=a2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1600 0 0 {name=M26 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 1570 2 0 {name=l105 lab=y2}
-C {devices/lab_pin.sym} 280 1630 2 0 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 280 1600 2 0 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 240 1600 0 0 {name=l108 lab=a2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1600 0 0 {name=M27 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 1570 2 0 {name=l109 lab=vin}
-C {devices/lab_pin.sym} 540 1630 2 0 {name=l110 lab=x2}
-C {devices/lab_pin.sym} 540 1600 2 0 {name=l111 lab=vin}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l112 lab=y2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1600 0 0 {name=M28 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 1570 2 0 {name=l113 lab=x2}
-C {devices/lab_pin.sym} 800 1630 2 0 {name=l114 lab=w2}
-C {devices/lab_pin.sym} 800 1600 2 0 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 760 1600 0 0 {name=l116 lab=y2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1600 0 0 {name=M29 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1570 2 0 {name=l117 lab=w2}
-C {devices/lab_pin.sym} 1060 1630 2 0 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 1060 1600 2 0 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 1020 1600 0 0 {name=l120 lab=vbn}
-T {L=2u: starving from vbn} 1000 1650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1600 0 0 {name=M30 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1570 2 0 {name=l121 lab=w2}
-C {devices/lab_pin.sym} 1320 1630 2 0 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 1320 1600 2 0 {name=l123 lab=vss}
-C {devices/lab_pin.sym} 1280 1600 0 0 {name=l124 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M31 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 2 0 {name=l125 lab=w2}
-C {devices/lab_pin.sym} 20 1830 2 0 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 20 1800 2 0 {name=l127 lab=vss}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l128 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1800 0 0 {name=M32 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 1770 2 0 {name=l129 lab=w2}
-C {devices/lab_pin.sym} 280 1830 2 0 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 280 1800 2 0 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 240 1800 0 0 {name=l132 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1800 0 0 {name=M33 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 1770 2 0 {name=l133 lab=w2}
-C {devices/lab_pin.sym} 540 1830 2 0 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 540 1800 2 0 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l136 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1800 0 0 {name=M34 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 1770 2 0 {name=l137 lab=w2}
-C {devices/lab_pin.sym} 800 1830 2 0 {name=l138 lab=vss}
-C {devices/lab_pin.sym} 800 1800 2 0 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 760 1800 0 0 {name=l140 lab=vbn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1800 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1770 2 0 {name=l141 lab=x2}
-C {devices/lab_pin.sym} 1040 1830 2 0 {name=l142 lab=vss}
-T {sets the dead time} 1000 1850 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1300 1800 0 0 {name=C4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 1770 2 0 {name=l143 lab=x2}
-C {devices/lab_pin.sym} 1300 1830 2 0 {name=l144 lab=vss}
-T {wire-load estimate} 1260 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M35 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1970 2 0 {name=l145 lab=vin}
-C {devices/lab_pin.sym} 20 2030 2 0 {name=l146 lab=z2}
-C {devices/lab_pin.sym} 20 2000 2 0 {name=l147 lab=vin}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l148 lab=x2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2000 0 0 {name=M36 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 1970 2 0 {name=l149 lab=z2}
-C {devices/lab_pin.sym} 280 2030 2 0 {name=l150 lab=vss}
-C {devices/lab_pin.sym} 280 2000 2 0 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 240 2000 0 0 {name=l152 lab=x2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2000 0 0 {name=M37 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 1970 2 0 {name=l153 lab=vin}
-C {devices/lab_pin.sym} 540 2030 2 0 {name=l154 lab=d2}
-C {devices/lab_pin.sym} 540 2000 2 0 {name=l155 lab=vin}
-C {devices/lab_pin.sym} 500 2000 0 0 {name=l156 lab=z2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2000 0 0 {name=M38 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 1970 2 0 {name=l157 lab=d2}
-C {devices/lab_pin.sym} 800 2030 2 0 {name=l158 lab=vss}
-C {devices/lab_pin.sym} 800 2000 2 0 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 760 2000 0 0 {name=l160 lab=z2}
+T {INPUT} -40 380 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 2 0 {name=l1 lab=vin}
+C {devices/lab_pin.sym} 20 530 2 0 {name=l2 lab=clkb}
+C {devices/lab_pin.sym} 20 500 2 0 {name=l3 lab=vin}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l4 lab=clk}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 500 0 0 {name=M2 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 470 2 0 {name=l5 lab=clkb}
+C {devices/lab_pin.sym} 280 530 2 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 280 500 2 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 240 500 0 0 {name=l8 lab=clk}
+T {NOR PAIR} -40 880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M3 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 2 0 {name=l9 lab=vin}
+C {devices/lab_pin.sym} 20 1030 2 0 {name=l10 lab=pa1}
+C {devices/lab_pin.sym} 20 1000 2 0 {name=l11 lab=vin}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l12 lab=clkb}
+T {2u fingers, series pair} -40 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1000 0 0 {name=M4 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 970 2 0 {name=l13 lab=pa1}
+C {devices/lab_pin.sym} 280 1030 2 0 {name=l14 lab=a1}
+C {devices/lab_pin.sym} 280 1000 2 0 {name=l15 lab=vin}
+C {devices/lab_pin.sym} 240 1000 0 0 {name=l16 lab=d2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1000 0 0 {name=M5 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 970 2 0 {name=l17 lab=a1}
+C {devices/lab_pin.sym} 540 1030 2 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 540 1000 2 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l20 lab=clkb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1000 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 970 2 0 {name=l21 lab=a1}
+C {devices/lab_pin.sym} 800 1030 2 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 800 1000 2 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 760 1000 0 0 {name=l24 lab=d2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1000 0 0 {name=M7 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 970 2 0 {name=l25 lab=vin}
+C {devices/lab_pin.sym} 1060 1030 2 0 {name=l26 lab=pa2}
+C {devices/lab_pin.sym} 1060 1000 2 0 {name=l27 lab=vin}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l28 lab=clk}
+T {2u fingers, series pair} 1000 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1000 0 0 {name=M8 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 970 2 0 {name=l29 lab=pa2}
+C {devices/lab_pin.sym} 1320 1030 2 0 {name=l30 lab=a2}
+C {devices/lab_pin.sym} 1320 1000 2 0 {name=l31 lab=vin}
+C {devices/lab_pin.sym} 1280 1000 0 0 {name=l32 lab=d1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=M9 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 2 0 {name=l33 lab=a2}
+C {devices/lab_pin.sym} 20 1230 2 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 20 1200 2 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l36 lab=clk}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1200 0 0 {name=M10 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 1170 2 0 {name=l37 lab=a2}
+C {devices/lab_pin.sym} 280 1230 2 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 280 1200 2 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 240 1200 0 0 {name=l40 lab=d1}
+T {DELAY 1} -40 1580 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1700 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1670 2 0 {name=l41 lab=vin}
+C {devices/lab_pin.sym} 20 1730 2 0 {name=l42 lab=y1}
+C {devices/lab_pin.sym} 20 1700 2 0 {name=l43 lab=vin}
+C {devices/lab_pin.sym} -20 1700 0 0 {name=l44 lab=a1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1700 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 1670 2 0 {name=l45 lab=y1}
+C {devices/lab_pin.sym} 280 1730 2 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 280 1700 2 0 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 240 1700 0 0 {name=l48 lab=a1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1700 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 1670 2 0 {name=l49 lab=vin}
+C {devices/lab_pin.sym} 540 1730 2 0 {name=l50 lab=x1}
+C {devices/lab_pin.sym} 540 1700 2 0 {name=l51 lab=vin}
+C {devices/lab_pin.sym} 500 1700 0 0 {name=l52 lab=y1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1700 0 0 {name=M14 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 1670 2 0 {name=l53 lab=x1}
+C {devices/lab_pin.sym} 800 1730 2 0 {name=l54 lab=w1}
+C {devices/lab_pin.sym} 800 1700 2 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 760 1700 0 0 {name=l56 lab=y1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1700 0 0 {name=M15 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1670 2 0 {name=l57 lab=w1}
+C {devices/lab_pin.sym} 1060 1730 2 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 1060 1700 2 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1020 1700 0 0 {name=l60 lab=vbn}
+T {L=2u: starving from vbn} 1000 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1700 0 0 {name=M16 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1670 2 0 {name=l61 lab=w1}
+C {devices/lab_pin.sym} 1320 1730 2 0 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 1320 1700 2 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1280 1700 0 0 {name=l64 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1900 0 0 {name=M17 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1870 2 0 {name=l65 lab=w1}
+C {devices/lab_pin.sym} 20 1930 2 0 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 20 1900 2 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l68 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1900 0 0 {name=M18 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 1870 2 0 {name=l69 lab=w1}
+C {devices/lab_pin.sym} 280 1930 2 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 280 1900 2 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 240 1900 0 0 {name=l72 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1900 0 0 {name=M19 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 1870 2 0 {name=l73 lab=w1}
+C {devices/lab_pin.sym} 540 1930 2 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 540 1900 2 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 500 1900 0 0 {name=l76 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1900 0 0 {name=M20 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 1870 2 0 {name=l77 lab=w1}
+C {devices/lab_pin.sym} 800 1930 2 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 800 1900 2 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 760 1900 0 0 {name=l80 lab=vbn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1900 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1870 2 0 {name=l81 lab=x1}
+C {devices/lab_pin.sym} 1040 1930 2 0 {name=l82 lab=vss}
+T {sets the dead time} 1000 1950 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1300 1900 0 0 {name=C3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 1870 2 0 {name=l83 lab=x1}
+C {devices/lab_pin.sym} 1300 1930 2 0 {name=l84 lab=vss}
+T {wire-load estimate} 1260 1950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 2 0 {name=l85 lab=vin}
+C {devices/lab_pin.sym} 20 2130 2 0 {name=l86 lab=z1}
+C {devices/lab_pin.sym} 20 2100 2 0 {name=l87 lab=vin}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l88 lab=x1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2100 0 0 {name=M22 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 2070 2 0 {name=l89 lab=z1}
+C {devices/lab_pin.sym} 280 2130 2 0 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 280 2100 2 0 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 240 2100 0 0 {name=l92 lab=x1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2100 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 2070 2 0 {name=l93 lab=vin}
+C {devices/lab_pin.sym} 540 2130 2 0 {name=l94 lab=d1}
+C {devices/lab_pin.sym} 540 2100 2 0 {name=l95 lab=vin}
+C {devices/lab_pin.sym} 500 2100 0 0 {name=l96 lab=z1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2100 0 0 {name=M24 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 2070 2 0 {name=l97 lab=d1}
+C {devices/lab_pin.sym} 800 2130 2 0 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 800 2100 2 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 760 2100 0 0 {name=l100 lab=z1}
+T {DELAY 2} -40 2480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2600 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 2 0 {name=l101 lab=vin}
+C {devices/lab_pin.sym} 20 2630 2 0 {name=l102 lab=y2}
+C {devices/lab_pin.sym} 20 2600 2 0 {name=l103 lab=vin}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l104 lab=a2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2600 0 0 {name=M26 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 2570 2 0 {name=l105 lab=y2}
+C {devices/lab_pin.sym} 280 2630 2 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 280 2600 2 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 240 2600 0 0 {name=l108 lab=a2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2600 0 0 {name=M27 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 2570 2 0 {name=l109 lab=vin}
+C {devices/lab_pin.sym} 540 2630 2 0 {name=l110 lab=x2}
+C {devices/lab_pin.sym} 540 2600 2 0 {name=l111 lab=vin}
+C {devices/lab_pin.sym} 500 2600 0 0 {name=l112 lab=y2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2600 0 0 {name=M28 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 2570 2 0 {name=l113 lab=x2}
+C {devices/lab_pin.sym} 800 2630 2 0 {name=l114 lab=w2}
+C {devices/lab_pin.sym} 800 2600 2 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 760 2600 0 0 {name=l116 lab=y2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2600 0 0 {name=M29 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2570 2 0 {name=l117 lab=w2}
+C {devices/lab_pin.sym} 1060 2630 2 0 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1060 2600 2 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 1020 2600 0 0 {name=l120 lab=vbn}
+T {L=2u: starving from vbn} 1000 2650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 2600 0 0 {name=M30 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2570 2 0 {name=l121 lab=w2}
+C {devices/lab_pin.sym} 1320 2630 2 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 1320 2600 2 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 1280 2600 0 0 {name=l124 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=M31 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 2 0 {name=l125 lab=w2}
+C {devices/lab_pin.sym} 20 2830 2 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 20 2800 2 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l128 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2800 0 0 {name=M32 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 2770 2 0 {name=l129 lab=w2}
+C {devices/lab_pin.sym} 280 2830 2 0 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 280 2800 2 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 240 2800 0 0 {name=l132 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2800 0 0 {name=M33 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 2770 2 0 {name=l133 lab=w2}
+C {devices/lab_pin.sym} 540 2830 2 0 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 540 2800 2 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 500 2800 0 0 {name=l136 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2800 0 0 {name=M34 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 2770 2 0 {name=l137 lab=w2}
+C {devices/lab_pin.sym} 800 2830 2 0 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 800 2800 2 0 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 760 2800 0 0 {name=l140 lab=vbn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2800 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2770 2 0 {name=l141 lab=x2}
+C {devices/lab_pin.sym} 1040 2830 2 0 {name=l142 lab=vss}
+T {sets the dead time} 1000 2850 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1300 2800 0 0 {name=C4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 2770 2 0 {name=l143 lab=x2}
+C {devices/lab_pin.sym} 1300 2830 2 0 {name=l144 lab=vss}
+T {wire-load estimate} 1260 2850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=M35 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 2 0 {name=l145 lab=vin}
+C {devices/lab_pin.sym} 20 3030 2 0 {name=l146 lab=z2}
+C {devices/lab_pin.sym} 20 3000 2 0 {name=l147 lab=vin}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l148 lab=x2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 3000 0 0 {name=M36 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 2970 2 0 {name=l149 lab=z2}
+C {devices/lab_pin.sym} 280 3030 2 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 280 3000 2 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 240 3000 0 0 {name=l152 lab=x2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3000 0 0 {name=M37 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 2970 2 0 {name=l153 lab=vin}
+C {devices/lab_pin.sym} 540 3030 2 0 {name=l154 lab=d2}
+C {devices/lab_pin.sym} 540 3000 2 0 {name=l155 lab=vin}
+C {devices/lab_pin.sym} 500 3000 0 0 {name=l156 lab=z2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 3000 0 0 {name=M38 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 2970 2 0 {name=l157 lab=d2}
+C {devices/lab_pin.sym} 800 3030 2 0 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 800 3000 2 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 760 3000 0 0 {name=l160 lab=z2}

@@ -1,0 +1,52 @@
+regulate: whole harvest pump from a preset output, 100 clock cycles
+.param high_range=1 iload=1.5u
+.param ibias_osc=25n ibias_cmp=10n
+.param period={1e-5 - 9e-6*high_range}
+.csparam period={1e-5 - 9e-6*high_range}
+.include $ROOT/spice/harvest_pump.spice
+
+* HARVESTER AND RESERVOIR
+vsup source 0 {vdd}
+rsup source vin 10
+cres vin 0 10n
+
+* BENCH BIAS AND REFERENCE, FROM VIN
+ibo vin ibias_osc {ibias_osc}
+ibc vin ibias_cmp {ibias_cmp}
+vref refsrc 0 {vref}
+rref refsrc vref 1k
+vrange rangesrc 0 {high_range*vdd}
+rrange rangesrc range 10k
+
+* LOAD
+cout vout 0 100p
+iout vout 0 {iload}
+
+xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
+
+* PRESET: OUTPUT 2 MV BELOW VREF, STAGES ON A LINEAR LADDER
+.param nstage=9 swing={vdd/1.04}
+.param drop={(vdd + nstage*swing - vref)/(nstage + 1)}
+.param step={swing - drop}
+.ic v(vout)={vref-2m}
+.ic v(xdut.xpump.na[1])={vdd-drop+0*step+swing/2} v(xdut.xpump.nb[1])={vdd-drop+0*step+swing/2}
+.ic v(xdut.xpump.na[2])={vdd-drop+1*step+swing/2} v(xdut.xpump.nb[2])={vdd-drop+1*step+swing/2}
+.ic v(xdut.xpump.na[3])={vdd-drop+2*step+swing/2} v(xdut.xpump.nb[3])={vdd-drop+2*step+swing/2}
+.ic v(xdut.xpump.na[4])={vdd-drop+3*step+swing/2} v(xdut.xpump.nb[4])={vdd-drop+3*step+swing/2}
+.ic v(xdut.xpump.na[5])={vdd-drop+4*step+swing/2} v(xdut.xpump.nb[5])={vdd-drop+4*step+swing/2}
+.ic v(xdut.xpump.na[6])={vdd-drop+5*step+swing/2} v(xdut.xpump.nb[6])={vdd-drop+5*step+swing/2}
+.ic v(xdut.xpump.na[7])={vdd-drop+6*step+swing/2} v(xdut.xpump.nb[7])={vdd-drop+6*step+swing/2}
+.ic v(xdut.xpump.na[8])={vdd-drop+7*step+swing/2} v(xdut.xpump.nb[8])={vdd-drop+7*step+swing/2}
+.ic v(xdut.xpump.na[9])={vdd-drop+8*step+swing/2} v(xdut.xpump.nb[9])={vdd-drop+8*step+swing/2}
+
+.save v(vout) v(vin) i(vsup)
+.control
+let tstop = 100*period
+tran 2n $&tstop
+let qin = integ(-i(vsup))
+let ein = integ(-i(vsup)*v(vin))
+set wr_singlescale
+set wr_vecnames
+wrdata regulate.txt v(vout) v(vin) qin ein
+.endc
+.end
