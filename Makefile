@@ -4,18 +4,40 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim check clean
+.PHONY: all netlist sizing sim test check clean
 all: netlist
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # NETLIST
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build/netlist build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+# SIZING
+sizing:
+	$(PYTHON) model/sizing.py model/sizing.toml
+
+# SIMULATION
+sim: netlist
+	signoff sim benches/typical.toml regulate startup --corner tt --at high_range=1 --at iload=1.5u
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist test
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -24,20 +24,22 @@ iout vout 0 {iload}
 
 xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 
-* PRESET: OUTPUT 2 MV BELOW VREF, STAGES ON A LINEAR LADDER
+* PRESET: OUTPUT 2 MV BELOW VREF, STAGES ON THE LOW SIDE OF A LINEAR LADDER
+* A failed operating point falls back to a transient one that drops these, so
+* the figures script checks the output's first value.
 .param nstage=9 swing={vdd/1.04}
 .param drop={(vdd + nstage*swing - vref)/(nstage + 1)}
 .param step={swing - drop}
 .ic v(vout)={vref-2m}
-.ic v(xdut.xpump.na[1])={vdd-drop+0*step+swing/2} v(xdut.xpump.nb[1])={vdd-drop+0*step+swing/2}
-.ic v(xdut.xpump.na[2])={vdd-drop+1*step+swing/2} v(xdut.xpump.nb[2])={vdd-drop+1*step+swing/2}
-.ic v(xdut.xpump.na[3])={vdd-drop+2*step+swing/2} v(xdut.xpump.nb[3])={vdd-drop+2*step+swing/2}
-.ic v(xdut.xpump.na[4])={vdd-drop+3*step+swing/2} v(xdut.xpump.nb[4])={vdd-drop+3*step+swing/2}
-.ic v(xdut.xpump.na[5])={vdd-drop+4*step+swing/2} v(xdut.xpump.nb[5])={vdd-drop+4*step+swing/2}
-.ic v(xdut.xpump.na[6])={vdd-drop+5*step+swing/2} v(xdut.xpump.nb[6])={vdd-drop+5*step+swing/2}
-.ic v(xdut.xpump.na[7])={vdd-drop+6*step+swing/2} v(xdut.xpump.nb[7])={vdd-drop+6*step+swing/2}
-.ic v(xdut.xpump.na[8])={vdd-drop+7*step+swing/2} v(xdut.xpump.nb[8])={vdd-drop+7*step+swing/2}
-.ic v(xdut.xpump.na[9])={vdd-drop+8*step+swing/2} v(xdut.xpump.nb[9])={vdd-drop+8*step+swing/2}
+.ic v(xdut.xpump.na[1])={vdd-drop+0*step} v(xdut.xpump.nb[1])={vdd-drop+0*step}
+.ic v(xdut.xpump.na[2])={vdd-drop+1*step} v(xdut.xpump.nb[2])={vdd-drop+1*step}
+.ic v(xdut.xpump.na[3])={vdd-drop+2*step} v(xdut.xpump.nb[3])={vdd-drop+2*step}
+.ic v(xdut.xpump.na[4])={vdd-drop+3*step} v(xdut.xpump.nb[4])={vdd-drop+3*step}
+.ic v(xdut.xpump.na[5])={vdd-drop+4*step} v(xdut.xpump.nb[5])={vdd-drop+4*step}
+.ic v(xdut.xpump.na[6])={vdd-drop+5*step} v(xdut.xpump.nb[6])={vdd-drop+5*step}
+.ic v(xdut.xpump.na[7])={vdd-drop+6*step} v(xdut.xpump.nb[7])={vdd-drop+6*step}
+.ic v(xdut.xpump.na[8])={vdd-drop+7*step} v(xdut.xpump.nb[8])={vdd-drop+7*step}
+.ic v(xdut.xpump.na[9])={vdd-drop+8*step} v(xdut.xpump.nb[9])={vdd-drop+8*step}
 
 .save v(vout) v(vin) i(vsup)
 .control

@@ -71,6 +71,12 @@ def _mean(trace, name, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
+def check_preset(trace, expected, tolerance=5e-3):
+    first = float(trace["vout"][0])
+    if abs(first - expected) > tolerance:
+        raise FigureError(f"output starts at {first:.4f} V, not at its preset {expected:.4f} V")
+
+
 def figures(trace, period, cycles, window, iload, cout, gain):
     """Worst and mean output over the last `window` of `cycles` periods, with the
     input current and efficiency corrected for what the output capacitor stored."""
@@ -117,11 +123,13 @@ def main(argv=None):
     parser.add_argument("--window", type=int, default=50)
     parser.add_argument("--cout", type=float, default=100e-12)
     parser.add_argument("--gain", type=float, required=True)
+    parser.add_argument("--preset-below-vref", type=float, default=2e-3)
     args = parser.parse_args(argv)
 
     try:
         high_range = spice_number(os.environ["SIGNOFF_HIGH_RANGE"])
         iload = spice_number(os.environ["SIGNOFF_ILOAD"])
+        vref = spice_number(os.environ["SIGNOFF_VREF"])
     except KeyError as missing:
         print(f"regulation_figures: parameter {missing} not set", file=sys.stderr)
         return 1
@@ -131,7 +139,9 @@ def main(argv=None):
     period = 1e-6 if high_range > 0.5 else 1e-5
     trace_path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / args.trace
     try:
-        result = figures(read_trace(trace_path), period, args.cycles, args.window, iload, args.cout, args.gain)
+        trace = read_trace(trace_path)
+        check_preset(trace, vref - args.preset_below_vref)
+        result = figures(trace, period, args.cycles, args.window, iload, args.cout, args.gain)
     except FigureError as error:
         print(f"regulation_figures: {error}", file=sys.stderr)
         return 1

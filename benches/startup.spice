@@ -23,17 +23,12 @@ iout vout 0 1.5u
 
 xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 
-* DISCHARGED OUTPUT AND STAGES
-.ic v(vout)=0
-.ic v(xdut.xpump.na[1])=0 v(xdut.xpump.nb[1])=0 v(xdut.xpump.na[2])=0 v(xdut.xpump.nb[2])=0
-.ic v(xdut.xpump.na[3])=0 v(xdut.xpump.nb[3])=0 v(xdut.xpump.na[4])=0 v(xdut.xpump.nb[4])=0
-.ic v(xdut.xpump.na[5])=0 v(xdut.xpump.nb[5])=0 v(xdut.xpump.na[6])=0 v(xdut.xpump.nb[6])=0
-.ic v(xdut.xpump.na[7])=0 v(xdut.xpump.nb[7])=0 v(xdut.xpump.na[8])=0 v(xdut.xpump.nb[8])=0
-.ic v(xdut.xpump.na[9])=0 v(xdut.xpump.nb[9])=0
+* DISCHARGED OUTPUT AND STAGES (UIC), SUPPLY PRESENT
+.ic v(vin)={vdd} v(vout)=0
 
 .save v(vout)
 .control
-tran 5n $&tstop
+tran 5n $&tstop uic
 meas tran vout_end_v find v(vout) at=$&tstop
 meas tran vout_peak max v(vout)
 if vout_peak > 1.1

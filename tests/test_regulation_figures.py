@@ -129,8 +129,16 @@ def test_window_outside_trace():
         measure(bang_bang(0.0, stop=60e-6))
 
 
+def test_lost_preset_fails():
+    trace = bang_bang(0.0)
+    rf.check_preset(trace, LOW)
+    with pytest.raises(rf.FigureError, match="preset"):
+        rf.check_preset(trace, LOW + 0.05)
+
+
 def test_command_fails_without_trace(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HIGH_RANGE="1", SIGNOFF_ILOAD="1.5u")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HIGH_RANGE="1", SIGNOFF_ILOAD="1.5u",
+                       SIGNOFF_VREF="1.25")
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "regulation_figures.py"), "--gain", "10"],
                          capture_output=True, text=True, env=environment)
     assert run.returncode != 0

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed once before design work by reviewers who saw only the requirements and the plan.
+Each finding below gives the failing case they worked through, how serious it is, what we changed and
+which bench, row or test now covers it. Rows are those of ``signoff/pump.toml`` and its locked limits;
+an open item is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A middle diode in its reverse half-cycle with the p-well on its cathode forward-biases the anode
+       junction by about 0.9 V and clamps every stage. With junction areas left at zero the simulation
+       hides it.
+     - fatal
+     - The p-well follows the source through two small cross-coupled devices in each well
+       (``pump_diode``). Junction areas are set on every device by the kit symbols' templates.
+     - Row ``stage_reverse_current`` (anode current at 0.8 V reverse bias), and every regulation row.
+   * - R2
+     - With the mirror diode on the vout side the comparator's low level follows vref, so a
+       vout-supplied inverter reads it as stop near 1.0 V and the output chatters there.
+     - fatal
+     - Mirror diode on the vref side, output at the vout-side drain, so both levels track the
+       comparator's own supply.
+     - Rows ``cmp_trip_level`` and ``cmp_stop_low`` (supply and sense tied, swept 0.9 to 1.35 V),
+       ``recovery`` (regulation preset at 1.10 V with 1.5 uA) and ``hi_startup``.
+   * - R3
+     - Six stages assumed alpha_T = 0. Real diodes need about 1 mm of width at 0.28 V, which loads
+       each node and needs N = 8 or more.
+     - fatal
+     - The sizing flow runs its second pass with the top-plate load measured by the stage bench,
+       iterated until alpha_T settles. It gives N = 9.
+     - Row ``stage_alpha_t``; test ``test_review_stage_count`` (V_TH,eff = 0.28 V, alpha_T = 0.1
+       gives N_opt = 8).
+   * - R4
+     - Start-up sized at the nominal capacitor and clock. At the low MIM value and a slow clock the
+       rise to 1.1 V takes 103 to 151 us.
+     - serious
+     - The flow checks the rise at the low-cap value and the slow-corner clock and raises S_F until it
+       is within 70 us.
+     - Tests ``test_cap_low_rise_time_is_slow`` and ``test_cap_low_raises_scale_factor``; row
+       ``hi_startup`` at ss_cold; the ring frequency rows.
+   * - R5
+     - One chain's packet is 100 to 126 mV at ff_hot, and an asynchronous stop can add an edge or a
+       runt, so the unloaded output reaches 1.43 V.
+     - serious
+     - Two interleaved chains halve the packet. The stop is latched on a ring edge so a decision is
+       followed by at most one whole edge. The comparator tail is switched by range.
+     - The stop-timing bench; rows ``cmp_delay_hi`` and ``cmp_release_hi``; ``hi_noload_vmax``. The
+       600-cycle overshoot run is not built yet (``signoff/pending``).
+   * - R6
+     - The efficiency budget left out the top-plate term of equation (6), and drivers sized for fast
+       edges cost 50 to 150 % of the pump charge.
+     - serious
+     - Every term of equation (6) is budgeted, alpha_T is kept small by the sizing flow, and the
+       drivers are tapered 6 to 8 and sized on the real pump.
+     - The driver bench (own charge against pump charge, row ``driver_ratio``); row
+       ``hi_efficiency``.
+   * - R7
+     - The model needs V_TH,eff within 6 to 10 mV for 10 %, and the comparator current and the time
+       lost to dead time and edges were missing from it.
+     - serious
+     - The model takes I_S and n fitted with the well switches in place, the measured plate swing and
+       conduction fraction, and subtracts the comparator current.
+     - Rows ``model_hi`` and ``model_lo``. The model is not built yet (``signoff/pending``).
+   * - R8
+     - Unloaded at ff_hot, restarts are 85 to 200 us apart against a 50 us window, so an overshoot
+       can go unseen, and swapped comparator inputs pass a row preset below vref.
+     - serious
+     - The output is preset 2 mV below vref with the stages on their ladder. The swapped-input fault
+       is aimed at ``function_typ``.
+     - Fault ``comparator_inputs_swapped``. The 600-cycle overshoot run is not built yet
+       (``signoff/pending``).
+   * - R9
+     - With only vout preset the stage ladder is 35 pC short and the output at cycle 50 is still
+       settling.
+     - minor
+     - The regulation bench presets every stage node on a linear ladder.
+     - Row ``settling`` (cycles 50 to 75 against 75 to 100, within 10 mV at ss_cold).
+   * - R10
+     - Fixed delay inverters give a dead time that is a share of the period, too short in one range or
+       too long in the other.
+     - minor
+     - The dead time is set in nanoseconds, 50 to 100 ns in both ranges, by delay elements starved
+       from an unswitched bias.
+     - The dead-time bench in both ranges at three corners.
+   * - R11
+     - Each rising phase draws about 0.5 mA for 50 ns, and through 100 ohm vin drops 40 to 65 mV.
+     - minor
+     - Every bench feeds vin through 10 ohm with a 10 nF reservoir and prints the lowest vin. The
+       array carries MOS decoupling on vin.
+     - Row ``vin_droop``.
+   * - R12
+     - Packets of about 37 mV move the energy stored in 100 pF by 4.6 pJ, so 50-cycle averages depend
+       on where the window falls.
+     - minor
+     - The regulation figures are corrected for the charge and energy the output capacitor gained in
+       the window.
+     - ``tests/test_regulation_figures.py`` (a bang-bang waveform of known efficiency at five window
+       phases, within 1 %).
+   * - R13
+     - At ss, 0 C every lvt PMOS pull-up is about 0.1 V below threshold, so the drivers need wide PMOS
+       whose gate charge then counts at tt.
+     - serious
+     - The PMOS finger width was chosen from an Id-Vgs bench at ss, 0 C across the width bins (6 um
+       fingers, the best current for their leakage). A slow rising phase is accepted.
+     - The driver bench at ss_cold and tt (edges, settled share of the half period, own charge).
+   * - R14
+     - lvt PMOS at L = 0.35 um leaks 1.6 to 115 nA/um. A stopped driver chain then breaks the idle
+       budget, and a ring starved near 1 nA stalls at ff, 70 C.
+     - serious
+     - Driver PMOS at L = 0.5 um with 6 um fingers; ring starving and mirror devices at L of at least
+       2 um and switches at 1 um, with node capacitance so the low-range current is at least 10 nA.
+     - Row ``chain_leakage``; the ring bench (frequency and ratio in both ranges at three corners);
+       row ``lo_idle_current``.
+   * - R15
+     - At ff, 70 C the leakage of lvt inverters exceeds their 30 nA starving current and the run level
+       of stop sits at 0.81 V.
+     - serious
+     - The comparator's output stage uses long-L devices; every lvt PMOS that is off in a static state
+       has L of at least 1 um.
+     - Rows ``cmp_stop_low`` and ``cmp_current_*`` at ff_hot.
+   * - R16
+     - A slow release and the restart delay leave about 20 mV between the ripple's low side and 1.2 V
+       before offset.
+     - serious
+     - The release delay is budgeted like the stop delay, and the input pair and load are sized for a
+       3 sigma offset of at most 10 mV.
+     - Rows ``cmp_offset`` (30 samples), ``cmp_release_hi`` and ``hi_load_vout_mismatch``.
+   * - R17
+     - The well switches charge each p-well's capacitance to deep n-well and dump it every cycle,
+       costing 4 to 13 % of the output current, and a DC bench cannot see it.
+     - minor
+     - The schematic carries the p-well capacitance, and the stage bench's alpha_T includes it.
+     - Row ``stage_alpha_t``; rows ``model_hi`` and ``model_lo`` once the model exists.

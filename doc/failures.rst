@@ -1,0 +1,108 @@
+Design failures
+===============
+
+Each note gives the symptom, its cause and the fix. Figures name the run that showed them; runs made
+with exploratory decks outside the project are called so, and their decks are not kept.
+
+Pump
+----
+
+**The kit's p-well to deep n-well diode stops the transient.**
+Symptom: every transient holding ``sky130_fd_pr__model__parasitic__diode_pw2dn`` aborted with
+"timestep too small" on the diode's cathode, and a lone diode driven through 1 kohm conducted over
+100 uA while still reverse-biased (exploratory deck). Cause: the diode card's series resistance
+``rs`` scales with the junction area, which leaves an almost zero resistance in series with the
+junction; removing ``rs`` from a local copy of the card made the same deck run. Fix: the schematic
+carries each p-well's junction as a linear capacitor of the kit diode's value at 0.6 V reverse bias
+(taken from an AC run of the kit's subcircuit, which converges), marked as an estimate. The substrate
+to deep n-well diode on the output converges and stays the kit's. The well junction's forward
+conduction during start-up is therefore not simulated; this stays open in ``signoff/pending``.
+
+**First pump size starved at ss_cold.**
+Symptom: with N = 8, 28 pF a stage and 1.84 mm of diode a chain, the array gave 0.89 uA at 1.2 V at
+ss_cold with ideal clock edges (scratch held-output bench, ``signoff sim``), against 1.55 uA needed.
+Cause: the flow had been run with a guessed alpha_T of 0.08. The diodes' own junction, gate and well
+capacitance put about 2.2 pF on each node, so alpha_T was near 0.17. Fix: the stage bench measures
+the top-plate capacitance per um of diode width, and the flow iterates alpha_T to a consistent value.
+It now gives N = 9, 32.8 pF a stage and 1101 um of diode (550 um a chain), and the same bench gave
+2.63 uA.
+
+**Wide diode instances have no model.**
+Symptom: "could not find a valid modelname" for nfet_01v8_lvt of W = 1500 um. Cause: the kit's bins
+end at W = 1000 um per instance, whatever nf is. Fix: no diode instance is above 1000 um.
+
+**Well switches sized for strength cost current.**
+Symptom: well switches of W = 2 um, L = 0.35 um gave 1.26 uA where W = 0.5 um, L = 0.15 um gave
+1.76 uA, at ss, 0 C with ideal edges (exploratory deck, N = 8). Cause: the stronger switch holds the
+well firmly at the source and adds its own capacitance, so the diode loses the slight forward body
+bias of the weaker one. Fix: minimum switches, W = 0.5 um at L = 0.15 um.
+
+**Operating point of a floating well is not to be trusted.**
+Symptom: a DC sweep of one well-switched diode showed its p-well at 0.7 V and currents that did not
+balance (exploratory deck). Cause: the operating point did not converge and ngspice reported the last
+iterate. Fix: every figure of the stage bench is taken from a short transient.
+
+**Start-up at ss_cold is slow.**
+Symptom: ``hi_startup`` gave 118 us at ss_cold against 100 us (``signoff sim`` of ``startup``).
+Cause: the drivers deliver about 80 % of the ideal-edge current at ss_cold, and the flow's Thevenin
+estimate of 69 us assumes ideal edges. Fix: none yet; the row is open in ``signoff/pending``.
+
+Clock driver
+------------
+
+**Manual rerun disagrees with signoff.**
+Symptom: running a signoff ``run.sp`` with plain ngspice gave a driver ratio of 61 % instead of 77 %,
+with Eta0 warnings. Cause: signoff runs ngspice in compatibility mode "hs a". Fix: benches are rerun
+only through ``signoff sim``.
+
+**Negative driver charge.**
+Symptom: ``q_driver_pc`` came out at -2.9 pC. Cause: a falling phase pulls the other plate below
+ground, and that phase's NMOS then sources current from vss, which was counted as pump charge. Fix:
+phase current counts as pump charge only up to the driver's supply current at that instant.
+
+**Narrow PMOS fingers leak.**
+Symptom: 1 um fingers, which give the most current per um at ss, 0 C, leak 168 pA/um at tt. Cause:
+the 1 to 3 um bin leaks about seven times more per um than the 5 to 7 um bin. Fix: 6 um fingers.
+
+**Plate high time shrinks at ss_cold.**
+Symptom: the plate's high time fell to 375 of 425 ns and the output ratio to 70 %. Cause: in weak
+inversion the rising path through the chain was 50 ns slower than the falling path. Fix: stronger
+first-stage NMOS and second-stage PMOS and a weaker second-stage NMOS, so the two delays are 199 and
+193 ns.
+
+**Output current short of 97 % at ss_cold.**
+Symptom: 79.5 % of the ideal-edge current at ss_cold (driver bench), against 97.1 % at tt. Cause: the
+PMOS pull-ups work below threshold and the plate sags 15 to 30 mV during transfer. Fix: none, since
+the rule sizes the last stage at tt; the start-up row carries the cost.
+
+Comparator
+----------
+
+**High current from vout at ff_hot.**
+Symptom: 65 nA from vout in the run state at ff_hot. Cause: lvt PMOS at L = 0.5 um in the NOR and
+second inverter leaked 31 nA at zero V_SG. Fix: L = 2 um on every lvt PMOS that is off in a static
+state.
+
+**Supply-valid pull-up too strong.**
+Symptom: the pull-up carried 6.9 nA instead of about 1 nA. Cause: a 0.42 um lvt PMOS lies in another
+width bin than the 2 um load it mirrors and is several times stronger per W/L. Fix: L = 20 um.
+
+**Slow release with a large input pair.**
+Symptom: release took 1.2 to 1.5 us with a 2/16 pair. Cause: in the stop state the vout-side device
+sits deep in triode and hangs its gate capacitance on the output. Fix: pair area limited to 16 um2,
+with the load carrying the offset area. A cascode was tried and was slower, with 13 mV of systematic
+offset.
+
+**Offset set by the load.**
+Symptom: doubling the pair's area moved sigma only from 3.43 to 3.30 mV. Cause: in weak inversion the
+lvt load's mismatch dominates. Fix: load W/L 2.5/6.
+
+**False trip at low supply.**
+Symptom: the trip bench first reported a trip at 0.17 V. Cause: stop counted as high above half of
+vout, so 70 mV passed. Fix: the threshold is half of vref.
+
+**High-range delay over budget.**
+Symptom: 0.51 to 0.95 us to stop and 0.79 to 1.12 us to release in high range, against 0.3 us
+(``cmp_delay``). Cause: a 25 mV overdrive splits the 32.5 nA tail only about 65/35, and the mirror node
+sized for offset has a time constant of about 100 ns. Fix: none yet; the rows are open in
+``signoff/pending``.
