@@ -1,6 +1,7 @@
 regulate: whole harvest pump from a preset output, 100 clock cycles
 .param high_range=1 iload=1.5u
 .param ibias_osc=25n ibias_cmp=10n
+.param preset_v={vref-2m}
 .param period={1e-5 - 9e-6*high_range}
 .csparam period={1e-5 - 9e-6*high_range}
 .include $ROOT/spice/harvest_pump.spice
@@ -24,13 +25,13 @@ iout vout 0 {iload}
 
 xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 
-* PRESET: OUTPUT 2 MV BELOW VREF, STAGES ON THE LOW SIDE OF A LINEAR LADDER
+* PRESET: OUTPUT 2 MV BELOW VREF UNLESS SET, STAGES ON THE LOW SIDE OF A LINEAR LADDER
 * A failed operating point falls back to a transient one that drops these, so
 * the figures script checks the output's first value.
 .param nstage=9 swing={vdd/1.04}
-.param drop={(vdd + nstage*swing - vref)/(nstage + 1)}
+.param drop={(vdd + nstage*swing - preset_v)/(nstage + 1)}
 .param step={swing - drop}
-.ic v(vout)={vref-2m}
+.ic v(vout)={preset_v}
 .ic v(xdut.xpump.na[1])={vdd-drop+0*step} v(xdut.xpump.nb[1])={vdd-drop+0*step}
 .ic v(xdut.xpump.na[2])={vdd-drop+1*step} v(xdut.xpump.nb[2])={vdd-drop+1*step}
 .ic v(xdut.xpump.na[3])={vdd-drop+2*step} v(xdut.xpump.nb[3])={vdd-drop+2*step}

@@ -60,16 +60,17 @@ run
 let half = v(vin_hi)[length(v(vin_hi)) - 1] / 2
 
 * FREQUENCY
+* The bias nodes settle within about 30 us in low range, so periods are taken after 40 us.
 let t_hi_a = 0
 let t_hi_b = 110u
 let t_lo_a = 0
 let t_lo_b = 110u
-meas tran t_hi_a when v(clk_hi)=$&half rise=10
-meas tran t_hi_b when v(clk_hi)=$&half rise=60
-meas tran t_lo_a when v(clk_lo)=$&half rise=3
-meas tran t_lo_b when v(clk_lo)=$&half rise=9
-let freq_hi_khz = 50 / (t_hi_b - t_hi_a) / 1e3
-let freq_lo_khz = 6 / (t_lo_b - t_lo_a) / 1e3
+meas tran t_hi_a when v(clk_hi)=$&half rise=1 td=40u
+meas tran t_hi_b when v(clk_hi)=$&half rise=41 td=40u
+meas tran t_lo_a when v(clk_lo)=$&half rise=1 td=40u
+meas tran t_lo_b when v(clk_lo)=$&half rise=6 td=40u
+let freq_hi_khz = 40 / (t_hi_b - t_hi_a) / 1e3
+let freq_lo_khz = 5 / (t_lo_b - t_lo_a) / 1e3
 let ratio = freq_hi_khz / freq_lo_khz
 
 * INPUT CURRENT
@@ -81,10 +82,9 @@ let iin_run_lo_ua = i_lo * 1e6
 let iin_stop_ua = i_stop * 1e6
 
 * A stopped ring must show no clock edge in the last 30 us.
-let stop_edges = 0
-let s = v(clk_stop) gt half
-let n = length(s)
-let flips = abs(s[1,n-1] - s[0,n-2]) * (time[1,n-1] gt 80u)
+let above = v(clk_stop) gt half
+let n = length(above)
+let flips = abs(above[1,n-1] - above[0,n-2]) * (time[1,n-1] gt 80u)
 let stop_edges = mean(flips) * (n - 1)
 
 echo "freq_hi_khz = $&freq_hi_khz"
