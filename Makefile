@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sizing sim test check clean
+.PHONY: all netlist sizing sim blocks test check clean
 all: netlist
 
 PYTHON ?= python3
@@ -28,6 +28,14 @@ sizing:
 # SIMULATION
 sim: netlist
 	signoff sim benches/typical.toml regulate startup --corner tt --at high_range=1 --at iload=1.5u
+
+BLOCKS := stage ring deadtime stop_timing driver chain_leak cmp_trip cmp_delay
+blocks: netlist
+	@mkdir -p build/blocks
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/blocks.toml $(BLOCKS) --corner $$corner --out build/blocks/$$corner \
+	    | tee build/blocks/$$corner.txt; \
+	done
 
 # CHECKS
 test:

@@ -47,6 +47,48 @@ Symptom: ``hi_startup`` gave 118 us at ss_cold against 100 us (``signoff sim`` o
 Cause: the drivers deliver about 80 % of the ideal-edge current at ss_cold, and the flow's Thevenin
 estimate of 69 us assumes ideal edges. Fix: none yet; the row is open in ``signoff/pending``.
 
+Clock source
+------------
+
+**Dead time does not track the bias current.**
+Symptom: 169 ns at ss_cold against 51 to 56 ns at ff_hot in high range (``deadtime``), against a
+50 to 100 ns window. At ss_cold the delay line's node took 66 ns to reach half of vin and the detector
+another 56 ns. Attempts, each run with ``signoff sim`` of the dead-time bench on a scratch copy of the
+phase generator at ss_cold and ff_hot:
+
+- a four times stronger detector pull-up: 135 ns and 24 to 29 ns;
+- a four times wider sink switch: 151 ns and 56 to 60 ns;
+- both: 121 ns and 41 ns;
+- both with a 25 % larger delay capacitor: 138 ns and 47 to 52 ns.
+
+Cause: the delay node is loaded mostly by MOS gate capacitance rather than its 2 x 2 um MIM
+capacitor, and the sink switch and the detector's trip point move with the corner, so the spread
+between the corners stays 80 to 118 ns. Fix: none yet; the rows stay open in ``signoff/pending``.
+
+**A faster ring made ss_cold worse.**
+Symptom: raising the switched mirror legs from 10 to 11 moved the high-range ring at ss_cold from
+941 to 1005 kHz and into its budget, but the worst regulated output at ss_cold fell from 1.150 to
+1.137 V and start-up no longer reached 1.1 V within 150 us (``signoff sim`` of ``regulate`` and
+``startup``). Cause: the 170 ns dead time and the slow rising edges are a fixed cost in every half
+period, so a shorter period leaves less time for transfer. Fix: the ring keeps 11 legs for its
+budget; the dead time at ss_cold is the lever for the pump, and it is open.
+
+**The ring's low range ran fast at ff_hot.**
+Symptom: at ff_hot in low range the stage currents were 1.7 to 2 times the diode current and the
+ring ran at 200 to 300 kHz. Cause: one lvt PMOS mirror unit leaks about 4.4 nA at zero V_GS at
+ff, 70 C, comparable with the 12.5 nA low-range current. Fix: each ring stage has an always-on PMOS
+mirror pull-up of current I against an NMOS switch that sinks 2I, so no lvt PMOS switch sits in the
+starved path.
+
+**Some multi-finger lvt geometries stop the run.**
+Symptom: nfet W = 4 um, nf = 4 at L = 2 and 0.5 um, and pfet W = 4 um, nf = 4 at L = 0.5 um end with
+"Vsat not positive" or "Pclm not positive". Cause: those bins of the kit's models. Fix: the cells
+avoid those geometries, and mirrors use one repeated unit checked on an Id-Vgs bench.
+
+**Ring read too early.**
+Symptom: wrong low-range frequencies. Cause: the PMOS bias settles over about 25 us in low range,
+since 12.5 nA drives about 1 pF of mirror gates. Fix: the ring bench measures after 40 us.
+
 Clock driver
 ------------
 

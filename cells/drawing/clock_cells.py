@@ -9,8 +9,9 @@ GENERATOR = "cells/drawing/clock_cells.py"
 
 SIZES = dict(
     cap_ring=3.7,
-    p_units=2, sw_w=4, legs=10,
+    p_units=2, sw_w=4, legs=11,
     delay_units=8, delay_cap=2,
+    detector_p=2, detector_p_nf=1, detector_n=4, nor_p=3, sink_switch=1,
 )
 
 
@@ -110,8 +111,8 @@ def nonoverlap(folder):
     n = 3
     s.section("NOR PAIR")
     for out, inp, fb in [("a1", "clkb", "d2"), ("a2", "clk", "d1")]:
-        s.pmos(f"M{n}", f"p{out}", inp, "vin", 3, 0.5, 3, note="series pair, strong bin")
-        s.pmos(f"M{n + 1}", out, fb, f"p{out}", 3, 0.5, 3)
+        s.pmos(f"M{n}", f"p{out}", inp, "vin", SIZES["nor_p"], 0.5, SIZES["nor_p"], note="series pair, strong bin")
+        s.pmos(f"M{n + 1}", out, fb, f"p{out}", SIZES["nor_p"], 0.5, SIZES["nor_p"])
         s.nmos(f"M{n + 2}", out, inp, "vss", 1, 0.35)
         s.nmos(f"M{n + 3}", out, fb, "vss", 1, 0.35)
         n += 4
@@ -121,15 +122,15 @@ def nonoverlap(folder):
         s.pmos(f"M{n}", y, src, "vin", 3, 0.5, 3)
         s.nmos(f"M{n + 1}", y, src, "vss", 1, 0.35)
         s.pmos(f"M{n + 2}", x, y, "vin", 2, 1, note="L=1u: its leakage fights the sink")
-        s.nmos(f"M{n + 3}", x, y, f"w{idx}", 1, 0.35)
+        s.nmos(f"M{n + 3}", x, y, f"w{idx}", SIZES["sink_switch"], 0.35)
         n += 4
         for u in range(int(SIZES["delay_units"])):
             s.nmos(f"M{n}", f"w{idx}", "vbn", "vss", 1, 2, note="L=2u: starving from vbn" if u == 0 else None)
             n += 1
         s.mim(f"C{idx}", x, "vss", SIZES["delay_cap"], SIZES["delay_cap"], note="sets the dead time")
         s.wire_load(f"C{2 + idx}", x, "1f")
-        s.pmos(f"M{n}", z, x, "vin", 2, 0.5, note="weak pull-up: trip set by the NMOS")
-        s.nmos(f"M{n + 1}", z, x, "vss", 4, 0.35, note="trips near its threshold at every corner")
+        s.pmos(f"M{n}", z, x, "vin", SIZES["detector_p"], 0.5, SIZES["detector_p_nf"], note="weak pull-up: trip set by the NMOS")
+        s.nmos(f"M{n + 1}", z, x, "vss", SIZES["detector_n"], 0.35, note="trips near its threshold at every corner")
         s.pmos(f"M{n + 2}", dst, z, "vin", 3, 0.5, 3)
         s.nmos(f"M{n + 3}", dst, z, "vss", 2, 0.35)
         n += 4
