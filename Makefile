@@ -34,7 +34,8 @@ blocks: netlist
 	@mkdir -p build/blocks
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim benches/blocks.toml $(BLOCKS) --corner $$corner --out build/blocks/$$corner \
-	    | tee build/blocks/$$corner.txt; \
+	    >build/blocks/$$corner.txt 2>&1 || exit 1; \
+	  cat build/blocks/$$corner.txt; \
 	done
 
 # CHECKS
