@@ -27,7 +27,8 @@ sizing:
 
 # SIMULATION
 sim: netlist
-	signoff sim benches/typical.toml regulate startup --corner tt --at high_range=1 --at iload=1.5u
+	signoff sim benches/typical.toml regulate --corner tt --at high_range=1 --at iload=1.5u
+	signoff sim benches/typical.toml startup --corner tt
 
 BLOCKS := stage ring deadtime stop_timing driver chain_leak cmp_trip cmp_delay
 blocks: netlist
