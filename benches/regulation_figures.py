@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Regulation figures from a whole-IP transient written by ngspice's wrdata."""
-
 import argparse
 import math
 import os

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Reverse-leakage-aware sizing of the harvest pump.
-
-Follows "Toward a Minimum-Operating-Voltage Design of DC-DC Charge Pump
-Circuits for Energy Harvesting" (Tokuda and Tanzawa), sections II and III,
-with n V_T in place of V_T for the diode-connected MOS device and the clock
-frequency fixed by the ring, so C follows from the solved fC.
-"""
+# Flow of "Toward a Minimum-Operating-Voltage Design of DC-DC Charge Pump Circuits for Energy
+# Harvesting" (Tokuda and Tanzawa), sections II and III. n V_T stands in for V_T of the MOS diode, and
+# the clock is fixed by the ring, so C follows from the solved fC.
 
 import math
 import sys

@@ -1,5 +1,3 @@
-"""Draws the clock-source schematics, ring_osc and nonoverlap."""
-
 import pathlib
 import sys
 
