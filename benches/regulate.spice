@@ -1,7 +1,9 @@
-regulate: whole harvest pump from a preset output, 100 clock cycles
+regulate: whole harvest pump from a preset output, 100 clock cycles unless set
 .param high_range=1 iload=1.5u
 .param ibias_osc=25n ibias_cmp=10n
 .param preset_v={vref-2m}
+.param cycles=100
+.csparam cycles={cycles}
 .param period={1e-5 - 9e-6*high_range}
 .csparam period={1e-5 - 9e-6*high_range}
 .include $ROOT/spice/harvest_pump.spice
@@ -25,13 +27,14 @@ iout vout 0 {iload}
 
 xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 
-* PRESET: OUTPUT 2 MV BELOW VREF UNLESS SET, STAGES ON THE LOW SIDE OF A LINEAR LADDER
+* PRESET: OUTPUT 2 MV BELOW VREF UNLESS SET, PHASES LED LOW, STAGES ON THE LOW SIDE OF A LINEAR LADDER
 * A failed operating point falls back to a transient one that drops these, so
 * the figures script checks the output's first value.
 .param nstage=9 swing={vdd/1.04}
 .param drop={(vdd + nstage*swing - preset_v)/(nstage + 1)}
 .param step={swing - drop}
 .ic v(vout)={preset_v}
+.nodeset v(xdut.phi1)=0 v(xdut.phi2)=0
 .ic v(xdut.xpump.na[1])={vdd-drop+0*step} v(xdut.xpump.nb[1])={vdd-drop+0*step}
 .ic v(xdut.xpump.na[2])={vdd-drop+1*step} v(xdut.xpump.nb[2])={vdd-drop+1*step}
 .ic v(xdut.xpump.na[3])={vdd-drop+2*step} v(xdut.xpump.nb[3])={vdd-drop+2*step}
@@ -44,7 +47,7 @@ xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 
 .save v(vout) v(vin) i(vsup)
 .control
-let tstop = 100*period
+let tstop = cycles*period
 tran 2n $&tstop
 let qin = integ(-i(vsup))
 let ein = integ(-i(vsup)*v(vin))

@@ -129,6 +129,7 @@ def main(argv=None):
         iload = spice_number(os.environ["SIGNOFF_ILOAD"])
         vref = spice_number(os.environ["SIGNOFF_VREF"])
         preset = spice_number(os.environ.get("SIGNOFF_PRESET_V", vref - args.preset_below_vref))
+        cycles = int(spice_number(os.environ.get("SIGNOFF_CYCLES", args.cycles)))
     except KeyError as missing:
         print(f"regulation_figures: parameter {missing} not set", file=sys.stderr)
         return 1
@@ -140,7 +141,7 @@ def main(argv=None):
     try:
         trace = read_trace(trace_path)
         check_preset(trace, preset)
-        result = figures(trace, period, args.cycles, args.window, iload, args.cout, args.gain)
+        result = figures(trace, period, cycles, args.window, iload, args.cout, args.gain)
     except FigureError as error:
         print(f"regulation_figures: {error}", file=sys.stderr)
         return 1

@@ -42,6 +42,30 @@ Symptom: a DC sweep of one well-switched diode showed its p-well at 0.7 V and cu
 balance (exploratory deck). Cause: the operating point did not converge and ngspice reported the last
 iterate. Fix: every figure of the stage bench is taken from a short transient.
 
+**A failed operating point dropped the preset.**
+Symptom: a regulation run at ss_cold started at 0.40 V instead of its 1.248 V preset and read 0.92 V
+worst (``signoff run``). Cause: the operating point failed, and ngspice's transient fallback ignores
+``.ic``. Starting from ``uic`` instead was tried: the comparator then took about 6 us to wake from
+zero, and the output overshot to 1.41 V at tt, 0.65 V. Fix: the regulation bench keeps the operating
+point, and the figures script fails the run when the output's first value is not its preset.
+
+**Preset stages out of step with the phases.**
+Symptom: at ss_cold with 1.5 uA the output falls from 1.248 V to 1.11 V in the first 20 us and is
+still rising at cycle 100 (settling 12.7 mV, ``signoff run``). Cause: the stage nodes are preset
+while the operating point leaves the phase lines wherever the ring's DC point puts them, so the
+capacitors hold the wrong charge and the ladder refills through the diodes. Tried: forcing both
+phases low with ``.ic``, which gave 1.2116 V worst and 6.3 mV of settling at ss_cold, but the
+operating point then failed at tt in low range and the figures script stopped the run; leading the
+phases low with ``.nodeset``, which converges at every corner but does not hold them at ss_cold.
+Fix: ``.nodeset`` stays, and the settled figure at ss_cold comes from a 400-cycle run (the row
+``hi_load_settled``). A preset that is consistent at every corner is open.
+
+**The pump carries 1.5 uA at ss_cold only just.**
+Symptom: run for 400 cycles at ss_cold with 1.5 uA, the output settles at 1.195 V worst
+(``hi_load_settled`` in ``signoff run``; 1.198 V worst and 1.206 V mean from a phase-consistent
+preset in ``signoff sim``). Cause: the dead time of 170 ns and the slow
+rising edges at ss, 0 C. Fix: none yet; the row ``hi_load_settled`` keeps it open.
+
 **Start-up at ss_cold is slow.**
 Symptom: ``hi_startup`` gave 118 us at ss_cold against 100 us (``signoff sim`` of ``startup``).
 Cause: the drivers deliver about 80 % of the ideal-edge current at ss_cold, and the flow's Thevenin

@@ -31,12 +31,13 @@ estimated wire loads; nothing is drawn yet. A figure marked *open* misses its li
 |---|---|---|---|---|
 | function_typ: mean output, high range, 1.5 uA | 1.2 to 1.4 V | 1.283 V | tt | met |
 | function: the same at every corner | 1.2 to 1.4 V | 1.160 V | ss_cold | open |
-| hi_load_vout: worst output, high range, 0.55 V, 1.5 uA | at least 1.2 V | 1.137 V (1.214 V at tt, 1.210 V at ff_hot) | ss_cold | open |
+| hi_load_vout: worst output, high range, 0.55 V, 1.5 uA | at least 1.2 V | 1.138 V (1.214 V at tt, 1.210 V at ff_hot) | ss_cold | open |
 | lo_load_vout: worst output, low range, 0.55 V, 0.15 uA | at least 1.2 V | 1.216 V | ff_hot | met |
 | hi_noload_vmax: worst output, high range, 0.65 V, unloaded | at most 1.4 V | 1.352 V | ff_hot | met |
 | hi_efficiency: high range, 0.55 V, 1.5 uA | at least 15 % | 16.4 % on the schematic | tt | met on the schematic, the extracted array is open |
 | lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.369 uA | tt | met |
 | hi_startup: to 1.1 V from a discharged output | at most 100 us | never within the 150 us run (36.8 us at tt, 20.5 us at ff_hot) | ss_cold | open |
+| hi_load_settled: the same row run for 400 cycles (project row) | at least 1.2 V | 1.195 V | ss_cold | open |
 | hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.212 V | tt | met |
 | model_hi, model_lo: model against transistors | at most 10 % | not built | | open |
 | lo_045_vout (stretch): model at 0.45 V | at least 1.2 V | not built | | stretch |
@@ -57,7 +58,7 @@ The project's own rows on the block benches, in the same run:
 | cmp_delay_lo, cmp_release_lo | at most 3 us | 2.10 us, 2.76 us | ss_cold, ff_hot | met |
 | cmp_offset: 3 sigma of 30 samples | at most 10 mV | 10.06 mV | tt, low range | open |
 | stage_alpha_t, stage_reverse_current | at most 0.05, 30 nA | 0.041 (ss_cold), 7.5 nA (ff_hot) | | met |
-| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 12.8 mV | ss_cold | open |
+| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 12.7 mV | ss_cold | open |
 | recovery: preset at 1.10 V, 1.5 uA | 1.2 to 1.4 V | 1.282 V | tt | met |
 | vin_droop: lowest vin at the pin | at least 0.5 V | 0.549 V | ss_cold | met |
 
@@ -74,9 +75,15 @@ corner, high range):
 | stopped ring in low range, bias included | 0.085 uA | 0.076 uA | 0.137 uA |
 | dead time, high range | 70.5 to 71.7 ns | 168.6 to 169.0 ns | 50.7 to 55.8 ns |
 
-The open rows, their figures and causes are in `signoff/pending`; the ss_cold misses of the whole IP
+The open rows, their figures and causes are in `signoff/pending`. The ss_cold misses of the whole IP
 share one cause, the phase generator's dead time at ss, 0 C, which is 170 ns of every 500 ns half
-period.
+period: settled over 400 cycles, the output carries 1.5 uA at 1.195 V worst, 5 mV short. The
+100-cycle rows read lower at ss_cold because the bench's stage preset is out of step with the phases
+there, so the stages are still refilling in the window.
+
+![Regulation at 0.55 V, 1.5 uA](doc/plots/regulation.png)
+
+The plot is drawn by `doc/plots/regulation.py` from the regulation runs of the same sign-off run.
 
 ## Ports
 
