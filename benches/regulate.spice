@@ -5,7 +5,7 @@ regulate: whole harvest pump from a preset output, 100 clock cycles unless set
 .param cycles=100
 .csparam cycles={cycles}
 .param period={1e-5 - 9e-6*high_range}
-.csparam period={1e-5 - 9e-6*high_range}
+.csparam period={period}
 .include $ROOT/spice/harvest_pump.spice
 
 * HARVESTER AND RESERVOIR

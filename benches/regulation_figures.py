@@ -61,11 +61,16 @@ def _at(trace, name, when):
     return float(np.interp(when, trace["time"], trace[name]))
 
 
-def _mean(trace, name, start, stop):
+def _window(trace, name, start, stop):
+    """Samples strictly inside the window, with values interpolated at both ends."""
     time = trace["time"]
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, trace[name])
+    return grid, np.interp(grid, time, trace[name])
+
+
+def _mean(trace, name, start, stop):
+    grid, values = _window(trace, name, start, stop)
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
@@ -84,12 +89,10 @@ def figures(trace, period, cycles, window, iload, cout, gain):
         raise FigureError(f"waveform covers {trace['time'][0]:.3g} to {trace['time'][-1]:.3g} s, "
                           f"not the window {start:.3g} to {stop:.3g} s")
     span = stop - start
-    time = trace["time"]
-    inside = (time >= start) & (time <= stop)
-    vout_window = np.concatenate(([_at(trace, "vout", start)], trace["vout"][inside], [_at(trace, "vout", stop)]))
-    vin_window = np.concatenate(([_at(trace, "vin", start)], trace["vin"][inside], [_at(trace, "vin", stop)]))
+    _, vout_window = _window(trace, "vout", start, stop)
+    _, vin_window = _window(trace, "vin", start, stop)
 
-    vout_start, vout_stop = _at(trace, "vout", start), _at(trace, "vout", stop)
+    vout_start, vout_stop = vout_window[0], vout_window[-1]
     stored_charge = cout * (vout_stop - vout_start)
     stored_energy = 0.5 * cout * (vout_stop ** 2 - vout_start ** 2)
     input_charge = _at(trace, "qin", stop) - _at(trace, "qin", start)

@@ -1,7 +1,7 @@
 startup: whole harvest pump from a discharged output, high range, 1.5 uA
 .param ibias_osc=25n ibias_cmp=10n
 .param tstop=150u
-.csparam tstop=150u
+.csparam tstop={tstop}
 .include $ROOT/spice/harvest_pump.spice
 
 * HARVESTER AND RESERVOIR
