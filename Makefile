@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # NETLIST
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/netlist build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
