@@ -23,7 +23,7 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 # SIZING
 sizing:
-	$(PYTHON) model/sizing.py model/sizing.toml
+	$(PYTHON) model/sizing.py model/sizing.toml --tcl build/sizing/pump_size.tcl
 
 # SIMULATION
 sim: netlist

@@ -3,7 +3,9 @@
 # Harvesting" (Tokuda and Tanzawa), sections II and III. n V_T stands in for V_T of the MOS diode, and
 # the clock is fixed by the ring, so C follows from the solved fC.
 
+import argparse
 import math
+import pathlib
 import sys
 import tomllib
 
@@ -19,10 +21,10 @@ REQUIRED = {
     "device": ["is_per_um", "slope_n", "temp_c", "c_top_per_um", "alpha_b"],
     "capacitor": ["density", "low_factor"],
     "design": ["vth_eff", "width_um"],
-    "startup": ["c_load", "i_load", "v_target", "t_max", "frequency"],
+    "startup": ["c_load", "i_load", "v_target", "t_max", "frequency", "transfer_fraction"],
 }
 POSITIVE = {"vdd", "vpp", "ipp_target", "frequency", "is_per_um", "slope_n", "density",
-            "low_factor", "width_um", "c_load", "v_target", "t_max"}
+            "low_factor", "width_um", "c_load", "v_target", "t_max", "transfer_fraction"}
 
 
 class SizingError(ValueError):
@@ -60,6 +62,8 @@ def check(data):
         raise SizingError("inputs device.c_top_per_um and device.alpha_b must not be negative")
     if params["supply.vpp"] <= params["supply.vdd"]:
         raise SizingError("input supply.vpp must be above supply.vdd")
+    if params["startup.transfer_fraction"] > 1:
+        raise SizingError("input startup.transfer_fraction must not exceed 1")
     return params
 
 
@@ -126,10 +130,14 @@ def i_in(ipp, vdd, n_stages, alpha_t, alpha_b, c, f, i_s):
             + n_stages * i_s / 2)
 
 
-def rise_time(vdd, n_stages, alpha_t, c, f, i_s, nvt, c_load, i_load, v_target):
-    """Thevenin estimate of the time to reach v_target from 0 V; inf if never."""
+def rise_time(vdd, n_stages, alpha_t, c, f, i_s, nvt, c_load, i_load, v_target, transfer=1.0):
+    """Thevenin estimate of the time to reach v_target from 0 V; inf if never.
+
+    `transfer` is the real clock chain's output current over that with ideal
+    edges, which scales the pump's output resistance and not its open-circuit level.
+    """
     vth = vth_eff(c * f, n_stages, alpha_t, i_s, nvt)
-    resistance = r_pump(n_stages, alpha_t, c, f)
+    resistance = r_pump(n_stages, alpha_t, c, f) / transfer
     final = v_max(vdd, n_stages, alpha_t, vth) - resistance * i_load
     if final <= v_target:
         return math.inf
@@ -176,7 +184,8 @@ def size(p):
     # start-up at the low capacitor value and the slow clock
     c_low_factor = p["capacitor.low_factor"]
     f_slow = p["startup.frequency"]
-    startup = dict(c_load=p["startup.c_load"], i_load=p["startup.i_load"], v_target=p["startup.v_target"])
+    startup = dict(c_load=p["startup.c_load"], i_load=p["startup.i_load"], v_target=p["startup.v_target"],
+                   transfer=p["startup.transfer_fraction"])
     rise = rise_time(vdd, n_stages, alpha_t, c * c_low_factor, f_slow, i_s, nvt, **startup)
     rise_first = rise
     startup_scale = 1.0
@@ -212,17 +221,30 @@ def size(p):
     }
 
 
+def write_tcl(result, path):
+    """Stage count, stage capacitance and diode width for the layout script."""
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("# Written by model/sizing.py\n"
+                    f"set stages {result['n_opt']}\n"
+                    f"set stage_cap_pf {result['c_stage_pf']:.4f}\n"
+                    f"set diode_width_um {result['width_um']:.2f}\n")
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: sizing.py INPUT.toml", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="sizing.py")
+    parser.add_argument("input")
+    parser.add_argument("--tcl", help="also write the layout's sizes to this Tcl file")
+    args = parser.parse_args(argv[1:])
     try:
-        result = size(load(argv[1]))
+        result = size(load(args.input))
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if args.tcl:
+        write_tcl(result, args.tcl)
     return 0
 
 

@@ -24,7 +24,8 @@ def hand_case():
                    "c_top_per_um": 0.0, "alpha_b": 0.0},
         "capacitor": {"density": 2e-15, "low_factor": 1.0},
         "design": {"vth_eff": 0.2, "width_um": 1000},
-        "startup": {"c_load": 1e-15, "i_load": 0.0, "v_target": 1.0, "t_max": 1.0, "frequency": 1.0e5},
+        "startup": {"c_load": 1e-15, "i_load": 0.0, "v_target": 1.0, "t_max": 1.0, "frequency": 1.0e5,
+                    "transfer_fraction": 1.0},
     }
 
 
@@ -92,6 +93,31 @@ def test_cap_low_raises_scale_factor():
     assert result["rise_us"] <= 70
 
 
+# TRANSFER FRACTION OF THE CLOCK CHAIN
+def test_transfer_fraction_scales_the_rise():
+    # Unloaded, the final level stays put and tau = R_PMP C_load / transfer, so
+    # half the transfer doubles the rise time exactly.
+    nvt = sizing.thermal_voltage(0, 1.38)
+    args = (0.55, 9, 0.04, 16e-12, 1e6, 2.4e-10, nvt, 100e-12, 0.0, 1.1)
+    assert sizing.rise_time(*args, transfer=0.5) == pytest.approx(2 * sizing.rise_time(*args), rel=1e-9)
+
+
+def test_transfer_fraction_raises_the_pump():
+    full = sizing.load(ROOT / "model" / "sizing.toml")
+    full["startup.transfer_fraction"] = 1.0
+    reduced = dict(full, **{"startup.transfer_fraction": 0.8})
+    ideal, real = sizing.size(full), sizing.size(reduced)
+    assert real["c_stage_pf"] > ideal["c_stage_pf"] / 0.8
+    assert real["rise_us"] <= 70
+
+
+def test_transfer_fraction_above_one_fails():
+    data = hand_case()
+    data["startup"]["transfer_fraction"] = 1.2
+    with pytest.raises(sizing.SizingError, match="transfer_fraction must not exceed 1"):
+        sizing.check(data)
+
+
 def test_rise_time_never_reached():
     nvt = sizing.thermal_voltage(0, 1.38)
     assert sizing.rise_time(0.55, 6, 0.05, 2e-12, 0.75e6, 2.4e-10, nvt, 100e-12, 1.5e-6, 1.1) == math.inf
@@ -138,6 +164,7 @@ def test_command_line_fails_on_missing_file(tmp_path):
 
 def test_product_inputs_give_the_drawn_pump():
     result = sizing.size(sizing.load(ROOT / "model" / "sizing.toml"))
+    # drawn as 12 MIM units of 28.6 um in each chain and 670 um of diode a chain
     assert result["n_opt"] == 9
-    assert result["c_stage_pf"] == pytest.approx(32.8, rel=0.01)
-    assert result["width_um"] == pytest.approx(1101, rel=0.01)
+    assert result["c_stage_pf"] == pytest.approx(2 * 12 * 28.6 ** 2 * 2e-3, rel=0.03)
+    assert result["width_um"] == pytest.approx(2 * 670, rel=0.01)

@@ -29,3 +29,4 @@ i_load = 1.5e-6
 v_target = 1.1
 t_max = 70e-6
 frequency = 0.75e6            # a ring 25 % slow
+transfer_fraction = 1.0
