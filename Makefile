@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sizing sim blocks test check clean
+.PHONY: all netlist sizing sim blocks crossings test check clean
 all: netlist
 
 PYTHON ?= python3
@@ -27,17 +27,31 @@ sizing:
 
 # SIMULATION
 sim: netlist
-	signoff sim benches/typical.toml regulate --corner tt --at high_range=1 --at iload=1.5u
-	signoff sim benches/typical.toml startup --corner tt
+	signoff sim signoff/pump.toml regulate --corner tt --samples 0 --at high_range=1 --at iload=1.5u --at vdd=0.60 --out build/sim/regulate
+	signoff sim signoff/pump.toml startup --corner tt --samples 0 --at vdd=0.55 --out build/sim/startup
 
-BLOCKS := stage ring deadtime stop_timing driver chain_leak cmp_trip cmp_delay
+BLOCKS := stage ring deadtime stop_timing driver chain_leak cmp_trip cmp_delay cmp_ramp pump_current
 blocks: netlist
 	@mkdir -p build/blocks
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim benches/blocks.toml $(BLOCKS) --corner $$corner --out build/blocks/$$corner \
+	  signoff sim signoff/pump.toml $(BLOCKS) --corner $$corner --out build/blocks/$$corner \
 	    >build/blocks/$$corner.txt 2>&1 || exit 1; \
 	  cat build/blocks/$$corner.txt; \
 	done
+
+# Each crossing corner with its own supply, since rows that name 0.55 V would
+# otherwise hold the block benches there.
+CROSSINGS := ss_hot_low:0.55 ss_hot_high:0.65 ff_cold_low:0.55 ff_cold_high:0.65 \
+  ff_hot_low:0.55 ss_cold_high:0.65 ss_cold_passives_high:0.55 ff_hot_passives_low:0.65
+crossings: netlist
+	@mkdir -p build/crossings
+	@status=0; for pair in $(CROSSINGS); do \
+	  corner=$${pair%%:*}; supply=$${pair##*:}; \
+	  echo "== $$corner at $$supply V"; \
+	  signoff sim benches/crossings.toml $(BLOCKS) --corner $$corner --samples 0 --at vdd=$$supply \
+	    -j $(JOBS) --out build/crossings/$$corner >build/crossings/$$corner.txt 2>&1 || status=1; \
+	  cat build/crossings/$$corner.txt; \
+	done; exit $$status
 
 # CHECKS
 test:

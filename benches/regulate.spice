@@ -1,11 +1,13 @@
-regulate: whole harvest pump from a preset output, 100 clock cycles unless set
+regulate: whole harvest pump from a held preset output, 100 counted clock cycles unless set
 .param high_range=1 iload=1.5u
 .param ibias_osc=25n ibias_cmp=10n
 .param preset_v={vref-2m}
-.param cycles=100
-.csparam cycles={cycles}
+.param cycles=100 hold_cycles=20
 .param period={1e-5 - 9e-6*high_range}
+.param thold={hold_cycles*period}
+.csparam cycles={cycles}
 .csparam period={period}
+.csparam thold={thold}
 .include $ROOT/spice/harvest_pump.spice
 
 * HARVESTER AND RESERVOIR
@@ -27,9 +29,15 @@ iout vout 0 {iload}
 
 xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 
-* PRESET: OUTPUT 2 MV BELOW VREF UNLESS SET, PHASES LED LOW, STAGES ON THE LOW SIDE OF A LINEAR LADDER
-* A failed operating point falls back to a transient one that drops these, so
-* the figures script checks the output's first value.
+* PRESET
+* The bench holds vout at its preset through a switch for hold_cycles while
+* the loop runs, so the stage ladder settles into step with the phases at
+* every corner; counting starts when the switch opens. The stages start on a
+* linear ladder and the phases are led low to shorten that settling.
+vpreset preset 0 {preset_v}
+vhold_ctl hold_ctl 0 pwl(0 1 {thold} 1 {thold+1n} 0)
+shold vout preset hold_ctl 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
 .param nstage=9 swing={vdd/1.04}
 .param drop={(vdd + nstage*swing - preset_v)/(nstage + 1)}
 .param step={swing - drop}
@@ -45,14 +53,18 @@ xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 .ic v(xdut.xpump.na[8])={vdd-drop+7*step} v(xdut.xpump.nb[8])={vdd-drop+7*step}
 .ic v(xdut.xpump.na[9])={vdd-drop+8*step} v(xdut.xpump.nb[9])={vdd-drop+8*step}
 
-.save v(vout) v(vin) i(vsup)
+.save v(vout) v(vin) v(xdut.phi1) v(xdut.phi2) i(vsup)
 .control
-let tstop = cycles*period
-tran 2n $&tstop
+let tstop = thold + cycles*period
+let tstep = period/500
+tran $&tstep $&tstop $&thold $&tstep
 let qin = integ(-i(vsup))
 let ein = integ(-i(vsup)*v(vin))
 set wr_singlescale
 set wr_vecnames
-wrdata regulate.txt v(vout) v(vin) qin ein
+wrdata regulate.txt v(vout) v(vin) qin ein v(xdut.phi1) v(xdut.phi2)
+echo "period = $&period" > regulate.par
+echo "start = $&thold" >> regulate.par
+echo "cycles = $&cycles" >> regulate.par
 .endc
 .end

@@ -8,7 +8,9 @@ import sys
 import numpy as np
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-COLUMNS = ["time", "vout", "vin", "qin", "ein"]
+COLUMNS = ["time", "vout", "vin", "qin", "ein", "phi1", "phi2"]
+DECK_PARAMETERS = ["period", "start", "cycles"]
+IDLE_GAP = 0.75  # periods without a plate edge that count as a stopped pump
 
 
 class FigureError(ValueError):
@@ -23,8 +25,17 @@ def spice_number(text):
     return float(text)
 
 
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# INPUTS
 def read_trace(path):
-    """Columns time, vout, vin, qin, ein from a single-scale wrdata file."""
+    """Columns of COLUMNS from a single-scale wrdata file."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise FigureError(f"waveform {path} not found")
@@ -49,14 +60,26 @@ def read_trace(path):
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+def read_parameters(path):
+    """period, start and cycles as the deck wrote them, one 'name = value' a line."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FigureError(f"deck parameters {path} not found")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        name, equals, value = line.partition("=")
+        if not equals or not _is_number(value.strip()):
+            raise FigureError(f"{path}:{number}: unreadable line {line.strip()!r}")
+        values[name.strip()] = float(value)
+    for name in DECK_PARAMETERS:
+        if name not in values:
+            raise FigureError(f"{path}: no {name}")
+    if values["period"] <= 0 or values["cycles"] < 1 or values["start"] < 0:
+        raise FigureError(f"{path}: period, cycles or start out of range")
+    return values
 
 
+# WAVEFORM HELPERS
 def _at(trace, name, when):
     return float(np.interp(when, trace["time"], trace[name]))
 
@@ -74,30 +97,67 @@ def _mean(trace, name, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
-def check_preset(trace, expected, tolerance=5e-3):
-    first = float(trace["vout"][0])
+def crossings(time, values, level):
+    """Interpolated times at which values cross level, as (rising, falling) arrays."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    rising = above[index + 1]
+    return when[rising], when[~rising]
+
+
+def period_average(trace, name, period):
+    """Running mean over one period, on the trace's own time grid from one period in."""
+    time, values = trace["time"], trace[name]
+    integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))))
+    keep = time >= time[0] + period
+    earlier = np.interp(time[keep] - period, time, integral)
+    return time[keep], (integral[keep] - earlier) / period
+
+
+def plate_edges(trace, level):
+    edges = []
+    for name in ("phi1", "phi2"):
+        rising, falling = crossings(trace["time"], trace[name], level)
+        edges.extend(rising)
+        edges.extend(falling)
+    return np.sort(np.array(edges))
+
+
+def idle_spans(edges, gap):
+    """(last edge before, first edge after) of every pause longer than gap."""
+    pauses = np.nonzero(np.diff(edges) > gap)[0]
+    return [(float(edges[k]), float(edges[k + 1])) for k in pauses]
+
+
+# FIGURES
+def check_preset(trace, expected, when=None, tolerance=5e-3):
+    first = float(trace["vout"][0]) if when is None else _at(trace, "vout", when)
     if abs(first - expected) > tolerance:
         raise FigureError(f"output starts at {first:.4f} V, not at its preset {expected:.4f} V")
 
 
-def figures(trace, period, cycles, window, iload, cout, gain):
-    """Worst and mean output over the last `window` of `cycles` periods, with the
-    input current and efficiency corrected for what the output capacitor stored."""
-    stop = cycles * period
-    start = stop - window * period
-    if trace["time"][0] > start or trace["time"][-1] < stop * (1 - 1e-9):
+def figures(trace, period, cycles, window, iload, cout, gain, start=0.0):
+    """Worst and mean output over the last `window` of `cycles` periods counted
+    from `start`, with the input current and efficiency corrected for what the
+    output capacitor stored."""
+    stop = start + cycles * period
+    first = stop - window * period
+    if trace["time"][0] > first or trace["time"][-1] < stop * (1 - 1e-9):
         raise FigureError(f"waveform covers {trace['time'][0]:.3g} to {trace['time'][-1]:.3g} s, "
-                          f"not the window {start:.3g} to {stop:.3g} s")
-    span = stop - start
-    _, vout_window = _window(trace, "vout", start, stop)
-    _, vin_window = _window(trace, "vin", start, stop)
+                          f"not the window {first:.3g} to {stop:.3g} s")
+    span = stop - first
+    _, vout_window = _window(trace, "vout", first, stop)
+    _, vin_window = _window(trace, "vin", first, stop)
 
-    vout_start, vout_stop = vout_window[0], vout_window[-1]
-    stored_charge = cout * (vout_stop - vout_start)
-    stored_energy = 0.5 * cout * (vout_stop ** 2 - vout_start ** 2)
-    input_charge = _at(trace, "qin", stop) - _at(trace, "qin", start)
-    input_energy = _at(trace, "ein", stop) - _at(trace, "ein", start)
-    vout_mean = _mean(trace, "vout", start, stop)
+    vout_first, vout_last = vout_window[0], vout_window[-1]
+    stored_charge = cout * (vout_last - vout_first)
+    stored_energy = 0.5 * cout * (vout_last ** 2 - vout_first ** 2)
+    input_charge = _at(trace, "qin", stop) - _at(trace, "qin", first)
+    input_energy = _at(trace, "ein", stop) - _at(trace, "ein", first)
+    vout_mean = _mean(trace, "vout", first, stop)
 
     # the pump draws about `gain` input coulombs for each one it stores
     iin = (input_charge - gain * stored_charge) / span
@@ -105,7 +165,7 @@ def figures(trace, period, cycles, window, iload, cout, gain):
     if input_energy <= 0:
         raise FigureError("no input energy in the window")
 
-    middle = start + span / 2
+    middle = first + span / 2
     return {
         "vout_min_v": float(vout_window.min()),
         "vout_max_v": float(vout_window.max()),
@@ -113,14 +173,54 @@ def figures(trace, period, cycles, window, iload, cout, gain):
         "iin_ua": iin * 1e6,
         "efficiency_pct": 100 * output_energy / input_energy,
         "vin_min_v": float(vin_window.min()),
-        "settle_mv": 1e3 * abs(_mean(trace, "vout", start, middle) - _mean(trace, "vout", middle, stop)),
+        "settle_mv": 1e3 * abs(_mean(trace, "vout", first, middle) - _mean(trace, "vout", middle, stop)),
+    }
+
+
+def loop_figures(trace, period, cycles, window, vref, start=0.0):
+    """Loop delays and restarts of the bang-bang loop.
+
+    Stop delay: from the period-averaged output rising through vref to the last
+    plate edge before a pause. Release delay: from its next fall through vref
+    to the first plate edge after the pause. Worst over pauses that end or
+    begin in the window; a window with no pause reports the window's length,
+    which fails every delay row. The output peak is taken after the first
+    restart of the counted run.
+    """
+    stop = start + cycles * period
+    first = stop - window * period
+    level = 0.5 * _mean(trace, "vin", start, stop)
+    spans = idle_spans(plate_edges(trace, level), IDLE_GAP * period)
+    spans = [(last, resume) for last, resume in spans if resume > start]
+    time, average = period_average(trace, "vout", period)
+    rising, falling = crossings(time, average, vref)
+
+    stop_delays, release_delays = [], []
+    for last, resume in spans:
+        if rising.size == 0:
+            break
+        trigger = rising[np.argmin(np.abs(rising - last))]
+        if first <= last <= stop:
+            stop_delays.append(last - trigger)
+        later = falling[falling > trigger]
+        if later.size and first <= resume <= stop:
+            release_delays.append(resume - later[0])
+
+    missing = window * period * 1e6
+    after = spans[0][1] if spans else start
+    _, peak = _window(trace, "vout", after, stop)
+    return {
+        "loop_stop_us": max(stop_delays) * 1e6 if stop_delays else missing,
+        "loop_release_us": max(release_delays) * 1e6 if release_delays else missing,
+        "restarts": float(len(spans)),
+        "vout_peak_v": float(peak.max()),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--trace", default="regulate.txt")
-    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--parameters", default="regulate.par")
     parser.add_argument("--window", type=int, default=50)
     parser.add_argument("--cout", type=float, default=100e-12)
     parser.add_argument("--gain", type=float, required=True)
@@ -128,23 +228,23 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        high_range = spice_number(os.environ["SIGNOFF_HIGH_RANGE"])
         iload = spice_number(os.environ["SIGNOFF_ILOAD"])
         vref = spice_number(os.environ["SIGNOFF_VREF"])
         preset = spice_number(os.environ.get("SIGNOFF_PRESET_V", vref - args.preset_below_vref))
-        cycles = int(spice_number(os.environ.get("SIGNOFF_CYCLES", args.cycles)))
     except KeyError as missing:
         print(f"regulation_figures: parameter {missing} not set", file=sys.stderr)
         return 1
     except ValueError as error:
         print(f"regulation_figures: unreadable parameter: {error}", file=sys.stderr)
         return 1
-    period = 1e-6 if high_range > 0.5 else 1e-5
-    trace_path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / args.trace
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        trace = read_trace(trace_path)
-        check_preset(trace, preset)
-        result = figures(trace, period, cycles, args.window, iload, args.cout, args.gain)
+        deck = read_parameters(folder / args.parameters)
+        trace = read_trace(folder / args.trace)
+        period, start, cycles = deck["period"], deck["start"], int(deck["cycles"])
+        check_preset(trace, preset, when=start)
+        result = figures(trace, period, cycles, args.window, iload, args.cout, args.gain, start=start)
+        result.update(loop_figures(trace, period, cycles, args.window, vref, start=start))
     except FigureError as error:
         print(f"regulation_figures: {error}", file=sys.stderr)
         return 1

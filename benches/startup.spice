@@ -28,7 +28,7 @@ xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 
 .save v(vout)
 .control
-tran 5n $&tstop uic
+tran 2n $&tstop 0 2n uic
 meas tran vout_end_v find v(vout) at=$&tstop
 meas tran vout_peak max v(vout)
 if vout_peak > 1.1

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before design work by reviewers who saw only the requirements and the plan.
-Each finding below gives the failing case they worked through, how serious it is, what we changed and
-which bench, row or test now covers it. Rows are those of ``signoff/pump.toml`` and its locked limits;
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and
+reviewed again after the first cut's sign-off run (R18 to R25). Each finding below gives the failing
+case they worked through, how serious it is, what we changed and which bench, row or test now covers it. Rows are those of ``signoff/pump.toml`` and its locked limits;
 an open item is listed in ``signoff/pending``.
 
 .. list-table::
@@ -53,8 +53,8 @@ an open item is listed in ``signoff/pending``.
      - serious
      - Two interleaved chains halve the packet. The stop is latched on a ring edge so a decision is
        followed by at most one whole edge. The comparator tail is switched by range.
-     - The stop-timing bench; rows ``cmp_delay_hi`` and ``cmp_release_hi``; ``hi_noload_vmax``. The
-       600-cycle overshoot run is not built yet (``signoff/pending``).
+     - Rows ``stop_edges``, ``stop_runts`` and ``release_runts`` (stop-timing bench); rows
+       ``cmp_delay_hi`` and ``cmp_release_hi``; ``hi_noload_vmax``; ``overshoot_peak``.
    * - R6
      - The efficiency budget left out the top-plate term of equation (6), and drivers sized for fast
        edges cost 50 to 150 % of the pump charge.
@@ -76,21 +76,22 @@ an open item is listed in ``signoff/pending``.
      - serious
      - The output is preset 2 mV below vref with the stages on their ladder. The swapped-input fault
        is aimed at ``function_typ``.
-     - Fault ``comparator_inputs_swapped``. The 600-cycle overshoot run is not built yet
-       (``signoff/pending``).
+     - Fault ``comparator_inputs_swapped``; rows ``overshoot_peak`` and ``overshoot_restarts`` (600
+       unloaded cycles at ff_hot, judged after the first restart, at least three restarts).
    * - R9
      - With only vout preset the stage ladder is 35 pC short and the output at cycle 50 is still
        settling.
      - minor
-     - The regulation bench presets every stage node on a linear ladder.
+     - The regulation bench presets every stage node on a linear ladder and holds the output at its
+       preset for 20 cycles while the loop runs, so the counted cycles start settled (R20).
      - Row ``settling`` (cycles 50 to 75 against 75 to 100, within 10 mV at ss_cold).
    * - R10
      - Fixed delay inverters give a dead time that is a share of the period, too short in one range or
        too long in the other.
      - minor
-     - The dead time is set in nanoseconds, 50 to 100 ns in both ranges, by delay elements starved
-       from an unswitched bias.
-     - The dead-time bench in both ranges at three corners.
+     - The dead time is set in nanoseconds in both ranges by delay elements starved from an
+       unswitched bias, and judged at the plates (R18).
+     - Rows ``plate_gap``, ``dead_time_max`` and ``phase_overlap`` in both ranges at three corners.
    * - R11
      - Each rising phase draws about 0.5 mA for 50 ns, and through 100 ohm vin drops 40 to 65 mV.
      - minor
@@ -140,3 +141,70 @@ an open item is listed in ``signoff/pending``.
      - minor
      - The schematic carries the p-well capacitance, and the stage bench's alpha_T includes it.
      - Row ``stage_alpha_t``; rows ``model_hi`` and ``model_lo`` once the model exists.
+   * - R18
+     - At ss_cold the phase generator's dead time is 170 ns of a 500 ns half period and the plates
+       rise in 67 ns, so the pump carries 1.5 uA only at 1.195 V and the loop never stops. The 50 ns
+       floor at ff_hot is what pushed ss_cold there.
+     - serious
+     - The floor becomes a gap at the plates (the falling plate below 10 % of vin at least 10 ns
+       before the rising one leaves 10 %), the dead time at the plates stays at most 100 ns, and the
+       drivers are sized at ss_cold as well as tt.
+     - Rows ``plate_gap``, ``dead_time_max`` (dead-time bench with the drivers and the pump, both
+       ranges, three corners), ``driver_ratio`` and ``driver_ratio_cold``.
+   * - R19
+     - At tt with 1.5 uA the output moves on for 2.0 to 2.1 us after each crossing of vref and swings
+       from 1.214 to 1.296 V. The 25 mV step bench does not show the delay that a 15 mV/us ramp
+       causes.
+     - serious
+     - Loop delays are budgeted on the ramp that the loop sees (1.0 us in high range, 10 us in low
+       range) and measured in the regulation runs. The worst output at full load must clear 1.2 V by
+       20 mV.
+     - Rows ``loop_stop_hi``, ``loop_release_hi``, ``loop_stop_lo``, ``loop_release_lo`` (regulation
+       runs), ``cmp_ramp_*`` (comparator on 15 and 1.5 mV/us ramps), ``hi_load_margin`` and
+       ``lo_load_margin``.
+   * - R20
+     - At ss_cold the stage preset is out of step with the phases, so the output falls from 1.248 to
+       1.11 V and is still rising at cycle 100.
+     - minor
+     - The bench holds vout at its preset through a switch for 20 cycles while the loop runs, and
+       counts from the switch's opening.
+     - Row ``settling`` at ss_cold; the figures script fails a run whose output is off its preset
+       when counting starts.
+   * - R21
+     - Parking both plates high adds a chain-A packet after a stop at ff_hot (about 1.40 V unloaded)
+       and delays every restart by a refill.
+     - serious
+     - The ring freezes in a normal phase state at its last stage, so a release toggles the clock at
+       once and at most one whole edge follows a stop. The idle current at each corner is reported.
+     - Rows ``stop_edges``, ``stop_runts``, ``release_runts``, ``loop_release_hi``,
+       ``hi_noload_vmax`` and ``overshoot_peak``.
+   * - R22
+     - With 2.09 uA at 1.2 V from the real clock chain at ss_cold, start-up to 1.1 V takes about
+       103 us.
+     - serious
+     - A floor of 2.5 uA at 1.2 V with the real clock chain at every corner. The sizing flow takes the
+       chain's measured transfer fraction at ss_cold, which raised the stage capacitance from 32.8 to
+       39.3 pF. Start-up is budgeted at 85 us on the bench.
+     - Rows ``pump_current_hi``, ``pump_current_lo``, ``hi_startup`` and ``startup_margin``; tests
+       ``test_transfer_fraction_scales_the_rise`` and ``test_transfer_fraction_raises_the_pump``.
+   * - R23
+     - Measured 16.4 % at tt against an ideal 22.6 %: top plates, bottom plates and driver gates each
+       cost 8 to 10 % of the input charge, so wider drivers for ss_cold would spend the row's margin.
+     - serious
+     - The drivers' own charge is held to 7.5 pC a cycle at tt, the ss_cold current comes from C f
+       rather than driver width, and no metal lies under a bottom plate in the drawn array.
+     - Rows ``driver_charge``, ``hi_efficiency`` and ``efficiency_margin`` on the extracted array.
+   * - R24
+     - The comparator's 3 sigma offset is already 10.06 mV, carried mostly by the lvt mirror, so a
+       smaller mirror for speed would push the ripple's low side under 1.22 V. The delay comes from
+       the output's swing to a rail.
+     - serious
+     - The mirror keeps its area. The 5T output is clamped near its balanced level and the next stage
+       trips there with at least 20 nA, within the comparator's current budget from vout.
+     - Rows ``cmp_offset``, ``cmp_ramp_*``, ``cmp_current_*`` and ``hi_load_vout_mismatch``.
+   * - R25
+     - A low-range regulation run at a 2 ns maximum step took 455 to 474 s.
+     - minor
+     - Every whole-IP run takes its maximum step as a five-hundredth of the period. The difference
+       against 2 ns was measured once and is recorded in the failure notes.
+     - The recorded comparison; CI time.

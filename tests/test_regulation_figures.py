@@ -31,7 +31,8 @@ def bang_bang(phase, stop=110e-6, step=5e-9):
     vout = np.where(on, LOW + (HIGH - LOW) * within / RISE, HIGH - (HIGH - LOW) * (within - RISE) / FALL)
     iin = np.where(on, GAIN * IPUMP + IBIAS, IBIAS)
     charge = np.concatenate(([0.0], np.cumsum((iin[1:] + iin[:-1]) / 2 * np.diff(time))))
-    return {"time": time, "vout": vout, "vin": np.full_like(time, VIN), "qin": charge, "ein": VIN * charge}
+    return {"time": time, "vout": vout, "vin": np.full_like(time, VIN), "qin": charge, "ein": VIN * charge,
+            "phi1": np.zeros_like(time), "phi2": np.zeros_like(time)}
 
 
 def measure(trace, cout=COUT, gain=GAIN):
@@ -69,7 +70,8 @@ def dips(first, second):
     vout[(time > 70e-6) & (time < 71e-6)] = 1.30 if first < second else 1.31
     vout[(time > 90e-6) & (time < 91e-6)] = 1.31 if first < second else 1.30
     ramp = np.linspace(0, 1e-9, time.size)
-    return {"time": time, "vout": vout, "vin": np.full_like(time, VIN), "qin": ramp, "ein": VIN * ramp}
+    return {"time": time, "vout": vout, "vin": np.full_like(time, VIN), "qin": ramp, "ein": VIN * ramp,
+            "phi1": np.zeros_like(time), "phi2": np.zeros_like(time)}
 
 
 @pytest.mark.parametrize("first, second", [(1.21, 1.22), (1.22, 1.21)])
@@ -119,7 +121,7 @@ def test_garbled_trace(tmp_path):
 
 def test_short_row(tmp_path):
     path = tmp_path / "regulate.txt"
-    path.write_text("time vout vin qin ein\n0 1.2 0.55 0 0\n1e-6 1.2 0.55\n")
+    path.write_text("time vout vin qin ein phi1 phi2\n0 1.2 0.55 0 0 0 0\n1e-6 1.2 0.55 0 0\n")
     with pytest.raises(rf.FigureError, match="columns"):
         rf.read_trace(path)
 
@@ -137,8 +139,8 @@ def test_lost_preset_fails():
 
 
 def test_command_fails_without_trace(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HIGH_RANGE="1", SIGNOFF_ILOAD="1.5u",
-                       SIGNOFF_VREF="1.25")
+    (tmp_path / "regulate.par").write_text("period = 1E-06\nstart = 2E-05\ncycles = 100\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_ILOAD="1.5u", SIGNOFF_VREF="1.25")
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "regulation_figures.py"), "--gain", "10"],
                          capture_output=True, text=True, env=environment)
     assert run.returncode != 0
@@ -150,3 +152,86 @@ def test_spice_suffixes():
     assert rf.spice_number("0.15u") == pytest.approx(1.5e-7)
     assert rf.spice_number("0") == 0.0
     assert rf.spice_number("2meg") == pytest.approx(2e6)
+
+
+# LOOP DELAYS
+# A 20 us triangle between 1.23 and 1.27 V crosses vref = 1.25 V rising at 5 us
+# and falling at 15 us into each cycle; over a 1 us period its running mean
+# crosses 0.5 us later. The plates toggle every 0.25 us while the pump runs and
+# pause from the stop crossing plus the stop delay to the release crossing
+# plus the release delay.
+def looping(stop_delays, release_delays, step=5e-9):
+    period, cycle = 1e-6, 20e-6
+    time = np.arange(0.0, 100e-6 + step, step)
+    within = np.mod(time, cycle)
+    vout = np.where(within < 10e-6, 1.23 + 0.04 * within / 10e-6, 1.27 - 0.04 * (within - 10e-6) / 10e-6)
+    edges, run_start = [], 0.0
+    for number, (stop, release) in enumerate(zip(stop_delays, release_delays)):
+        base = number * cycle
+        pause = base + 5.5e-6 + stop
+        edges.extend(np.arange(run_start, pause + 1e-12, period / 4))
+        run_start = base + 15.5e-6 + release
+    edges.extend(np.arange(run_start, time[-1], period / 4))
+    phases = {"phi1": [(0.0, 0.0)], "phi2": [(0.0, 0.0)]}
+    for number, edge in enumerate(edges):
+        name = "phi1" if number % 4 < 2 else "phi2"
+        level = VIN if number % 2 == 0 else 0.0
+        before = phases[name][-1][1]
+        phases[name] += [(edge - 5e-9, before), (edge + 5e-9, level)]
+    trace = {"time": time, "vout": vout, "vin": np.full_like(time, VIN)}
+    for name, points in phases.items():
+        points.append((time[-1] + 1e-9, points[-1][1]))
+        trace[name] = np.interp(time, *zip(*points))
+    return trace
+
+
+def loop(trace):
+    return rf.loop_figures(trace, period=1e-6, cycles=100, window=50, vref=1.25)
+
+
+@pytest.mark.parametrize("stops, releases", [
+    ([0.5e-6] * 3 + [0.5e-6, 1.0e-6], [0.5e-6] * 3 + [1.5e-6, 0.5e-6]),
+    ([0.5e-6] * 3 + [1.0e-6, 0.5e-6], [0.5e-6] * 3 + [0.5e-6, 1.5e-6]),
+])
+def test_loop_delays_worst_in_both_orders(stops, releases):
+    result = loop(looping(stops, releases))
+    assert result["loop_stop_us"] == pytest.approx(1.0, abs=0.01)
+    assert result["loop_release_us"] == pytest.approx(1.5, abs=0.01)
+    assert result["restarts"] == 5
+    assert result["vout_peak_v"] == pytest.approx(1.27, abs=1e-3)
+
+
+def test_loop_delays_keep_stop_and_release_apart():
+    result = loop(looping([0.25e-6] * 5, [2.0e-6] * 5))
+    assert result["loop_stop_us"] == pytest.approx(0.25, abs=0.01)
+    assert result["loop_release_us"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_loop_that_never_stops_fails_its_rows():
+    trace = looping([0.5e-6] * 5, [0.5e-6] * 5)
+    trace["phi1"] = np.where(np.mod(trace["time"], 1e-6) < 0.5e-6, VIN, 0.0)
+    result = loop(trace)
+    assert result["loop_stop_us"] == pytest.approx(50)
+    assert result["loop_release_us"] == pytest.approx(50)
+    assert result["restarts"] == 0
+
+
+# DECK PARAMETERS
+def test_deck_parameters(tmp_path):
+    path = tmp_path / "regulate.par"
+    path.write_text("period = 1E-05\nstart = 0.0002\ncycles = 100\n")
+    assert rf.read_parameters(path) == {"period": 1e-5, "start": 2e-4, "cycles": 100}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("period = 1E-06\nstart = 2E-05\n", "no cycles"),
+    ("period = one\nstart = 2E-05\ncycles = 100\n", "unreadable line"),
+    ("period = -1E-06\nstart = 2E-05\ncycles = 100\n", "out of range"),
+])
+def test_bad_deck_parameters(tmp_path, text, message):
+    path = tmp_path / "regulate.par"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(rf.FigureError, match=message):
+        rf.read_parameters(path)
