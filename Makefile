@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sizing sim blocks crossings test check clean
+.PHONY: all netlist sizing layout sim blocks crossings test check clean
 all: netlist
 
 PYTHON ?= python3
@@ -25,13 +25,20 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 sizing:
 	$(PYTHON) model/sizing.py model/sizing.toml --tcl build/sizing/pump_size.tcl
 
+# LAYOUT
+layout: sizing
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/pump_array.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/pump_array.gds && test -s build/layout/pump_array.spice || { cat build/layout/magic.log; exit 1; }
+
 # SIMULATION
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/pump.toml regulate --corner tt --samples 0 --at high_range=1 --at iload=1.5u --at vdd=0.60 --out build/sim/regulate
 	signoff sim signoff/pump.toml startup --corner tt --samples 0 --at vdd=0.55 --out build/sim/startup
 
 BLOCKS := stage ring deadtime stop_timing driver chain_leak cmp_trip cmp_delay cmp_ramp pump_current
-blocks: netlist
+blocks: netlist layout
 	@mkdir -p build/blocks
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/pump.toml $(BLOCKS) --corner $$corner --out build/blocks/$$corner \
@@ -43,7 +50,7 @@ blocks: netlist
 # otherwise hold the block benches there.
 CROSSINGS := ss_hot_low:0.55 ss_hot_high:0.65 ff_cold_low:0.55 ff_cold_high:0.65 \
   ff_hot_low:0.55 ss_cold_high:0.65 ss_cold_passives_high:0.55 ff_hot_passives_low:0.65
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@status=0; for pair in $(CROSSINGS); do \
 	  corner=$${pair%%:*}; supply=$${pair##*:}; \
@@ -57,7 +64,7 @@ crossings: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist layout test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || status=1; \

@@ -5,9 +5,11 @@ regulate: whole harvest pump from a held preset output, 100 counted clock cycles
 .param cycles=100 hold_cycles=20
 .param period={1e-5 - 9e-6*high_range}
 .param thold={hold_cycles*period}
+.param max_step={period/500}
 .csparam cycles={cycles}
 .csparam period={period}
 .csparam thold={thold}
+.csparam max_step={max_step}
 .include $ROOT/spice/harvest_pump.spice
 
 * HARVESTER AND RESERVOIR
@@ -56,8 +58,7 @@ shold vout preset hold_ctl 0 hold_switch
 .save v(vout) v(vin) v(xdut.phi1) v(xdut.phi2) i(vsup)
 .control
 let tstop = thold + cycles*period
-let tstep = period/500
-tran $&tstep $&tstop $&thold $&tstep
+tran $&max_step $&tstop $&thold $&max_step
 let qin = integ(-i(vsup))
 let ein = integ(-i(vsup)*v(vin))
 set wr_singlescale

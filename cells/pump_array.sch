@@ -10,48 +10,63 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=phi1}
 C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=phi2}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=vout}
 T {CHAIN A} -20 -120 0 0 0.3 0.3 {}
-C {pump_diode.sym} 0 0 0 0 {name=xa[9:0]}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l1 lab=na[9:1],vin}
-C {devices/lab_pin.sym} 40 0 2 0 {name=l2 lab=vout,na[9:1]}
-C {devices/lab_pin.sym} 0 -40 0 0 {name=l3 lab=vout}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=ca[9:1] model=cap_mim_m3_1 W=28.6 L=28.6 MF=12 spiceprefix=X}
-C {devices/lab_pin.sym} 150 -30 2 0 {name=l4 lab=na[9:1]}
-C {devices/lab_pin.sym} 150 30 2 0 {name=l5 lab=phi1,phi2,phi1,phi2,phi1,phi2,phi1,phi2,phi1}
-T {CHAIN B} -20 180 0 0 0.3 0.3 {}
-C {pump_diode.sym} 0 300 0 0 {name=xb[9:0]}
-C {devices/lab_pin.sym} -40 300 0 0 {name=l6 lab=nb[9:1],vin}
-C {devices/lab_pin.sym} 40 300 2 0 {name=l7 lab=vout,nb[9:1]}
-C {devices/lab_pin.sym} 0 260 0 0 {name=l8 lab=vout}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 300 0 0 {name=cb[9:1] model=cap_mim_m3_1 W=28.6 L=28.6 MF=12 spiceprefix=X}
-C {devices/lab_pin.sym} 150 270 2 0 {name=l9 lab=nb[9:1]}
-C {devices/lab_pin.sym} 150 330 2 0 {name=l10 lab=phi2,phi1,phi2,phi1,phi2,phi1,phi2,phi1,phi2}
-T {N = 9 stages, 19.6 pF a capacitor in each chain 
-(39.3 pF a stage) from the sizing flow; 
-12 units of 28.6 x 28.6 um} 200 -60 0 0 0.2 0.2 {}
-T {PARASITICS AND DECOUPLING} -20 500 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 600 0 0 {name=C1 m=1 value=7.1p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 570 2 0 {name=l11 lab=phi1}
-C {devices/lab_pin.sym} 0 630 2 0 {name=l12 lab=vss}
-C {devices/capa.sym} 100 600 0 0 {name=C2 m=1 value=7.1p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 570 2 0 {name=l13 lab=phi2}
-C {devices/lab_pin.sym} 100 630 2 0 {name=l14 lab=vss}
-T {bottom plates of nine capacitors a phase, 
-estimate 0.79 pF each (alpha_B = 0.04) 
-to substrate and the decoupling below} 130 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1 L=20 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l15 lab=vin}
-C {devices/lab_pin.sym} 20 770 2 0 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 20 830 2 0 {name=l17 lab=vss}
-C {devices/lab_pin.sym} 20 800 2 0 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 800 0 0 {name=M2 L=20 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l19 lab=vin}
-C {devices/lab_pin.sym} 220 770 2 0 {name=l20 lab=vss}
-C {devices/lab_pin.sym} 220 830 2 0 {name=l21 lab=vss}
-C {devices/lab_pin.sym} 220 800 2 0 {name=l22 lab=vss}
-T {vin decoupling under the capacitors, 
-16000 um2 of gate} 250 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 400 800 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=40000 perim=800 spiceprefix=X}
-C {devices/lab_pin.sym} 400 830 2 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 400 770 2 0 {name=l24 lab=vout}
-T {deep n-well to substrate, 
-whole array} 430 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m1a[9:0] L=0.5 W=670 nf=134 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=na[9:1],vin}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l2 lab=na[9:1],vin}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=vout,na[9:1]}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=wa[9:0]}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=m3a[9:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=na[9:1],vin}
+C {devices/lab_pin.sym} 20 120 2 0 {name=l6 lab=wa[9:0]}
+C {devices/lab_pin.sym} 20 180 2 0 {name=l7 lab=vout,na[9:1]}
+C {devices/lab_pin.sym} 20 150 2 0 {name=l8 lab=wa[9:0]}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=m4a[9:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 150 0 0 {name=l9 lab=vout,na[9:1]}
+C {devices/lab_pin.sym} 220 120 2 0 {name=l10 lab=wa[9:0]}
+C {devices/lab_pin.sym} 220 180 2 0 {name=l11 lab=na[9:1],vin}
+C {devices/lab_pin.sym} 220 150 2 0 {name=l12 lab=wa[9:0]}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 0 0 0 {name=ca[9:1] model=cap_mim_m3_1 W=28.6 L=28.6 MF=12 spiceprefix=X}
+C {devices/lab_pin.sym} 350 -30 2 0 {name=l13 lab=na[9:1]}
+C {devices/lab_pin.sym} 350 30 2 0 {name=l14 lab=phi1,phi2,phi1,phi2,phi1,phi2,phi1,phi2,phi1}
+T {diodes: W=670u in 5 um fingers from the sizing flow, 
+L=0.5u for the most current per um at ss, 0 C} -20 50 0 0 0.2 0.2 {}
+T {well switches, minimum size since each carries 
+only its well's charge: m3 ties the well to the cathode 
+while the anode leads, m4 to the anode while the cathode leads} -20 210 0 0 0.2 0.2 {}
+T {N = 9 stages, 12 units of 28.6 x 28.6 um a capacitor 
+(19.6 pF in each chain, 39.3 pF a stage) from the sizing flow} 400 -60 0 0 0.2 0.2 {}
+T {every diode and its switches in a p-well of their own (wa, wb) 
+inside one deep n-well tied to vout; the well junctions are not 
+devices here, the extracted array carries them as capacitance} 400 120 0 0 0.2 0.2 {}
+T {CHAIN B} -20 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=m1b[9:0] L=0.5 W=670 nf=134 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l15 lab=nb[9:1],vin}
+C {devices/lab_pin.sym} 20 370 2 0 {name=l16 lab=nb[9:1],vin}
+C {devices/lab_pin.sym} 20 430 2 0 {name=l17 lab=vout,nb[9:1]}
+C {devices/lab_pin.sym} 20 400 2 0 {name=l18 lab=wb[9:0]}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 550 0 0 {name=m3b[9:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l19 lab=nb[9:1],vin}
+C {devices/lab_pin.sym} 20 520 2 0 {name=l20 lab=wb[9:0]}
+C {devices/lab_pin.sym} 20 580 2 0 {name=l21 lab=vout,nb[9:1]}
+C {devices/lab_pin.sym} 20 550 2 0 {name=l22 lab=wb[9:0]}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 550 0 0 {name=m4b[9:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 550 0 0 {name=l23 lab=vout,nb[9:1]}
+C {devices/lab_pin.sym} 220 520 2 0 {name=l24 lab=wb[9:0]}
+C {devices/lab_pin.sym} 220 580 2 0 {name=l25 lab=nb[9:1],vin}
+C {devices/lab_pin.sym} 220 550 2 0 {name=l26 lab=wb[9:0]}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 400 0 0 {name=cb[9:1] model=cap_mim_m3_1 W=28.6 L=28.6 MF=12 spiceprefix=X}
+C {devices/lab_pin.sym} 350 370 2 0 {name=l27 lab=nb[9:1]}
+C {devices/lab_pin.sym} 350 430 2 0 {name=l28 lab=phi2,phi1,phi2,phi1,phi2,phi1,phi2,phi1,phi2}
+T {DECOUPLING} -20 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=M1 L=20 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l29 lab=vin}
+C {devices/lab_pin.sym} 20 870 2 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 20 930 2 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 20 900 2 0 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=M2 L=20 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l33 lab=vin}
+C {devices/lab_pin.sym} 220 870 2 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 220 930 2 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 220 900 2 0 {name=l36 lab=vss}
+T {vin decoupling beside the capacitors, never under a bottom plate; 
+16000 um2 of gate, L=20u for low leakage per um2} 250 880 0 0 0.2 0.2 {}

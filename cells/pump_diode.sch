@@ -29,10 +29,11 @@ C {devices/lab_pin.sym} 220 250 2 0 {name=l16 lab=well}
 T {well to a while k leads; 
 minimum size, since each carries 
 only the well's charge} 180 310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 0 0 0 {name=C1 m=1 value=0.26p footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 400 0 0 0 {name=C1 m=1 value=0.28p footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 400 -30 2 0 {name=l17 lab=well}
 C {devices/lab_pin.sym} 400 30 2 0 {name=l18 lab=dnw}
-T {p-well to deep n-well junction, 
-about 580 um2 and 170 um at 0.6 V reverse. 
-Linear estimate: the kit's pw2dn 
-diode stops ngspice's transient} 430 -20 0 0 0.2 0.2 {}
+T {p-well to deep n-well junction of the drawn 
+p-well (782 um2, 142 um), kit value at 0.6 V reverse. 
+Linear estimate: the kit's pw2dn diode 
+fails in transients. The array draws 
+its own copies of these devices.} 430 -20 0 0 0.2 0.2 {}

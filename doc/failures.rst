@@ -71,6 +71,58 @@ Symptom: ``hi_startup`` gave 118 us at ss_cold against 100 us (``signoff sim`` o
 Cause: the drivers deliver about 80 % of the ideal-edge current at ss_cold, and the flow's Thevenin
 estimate of 69 us assumes ideal edges. Fix: none yet; the row is open in ``signoff/pending``.
 
+**A linear preset ladder settles slowly with the output held.**
+Symptom: the held-output pump current at ss_cold read 2.13, 1.91 and 1.87 uA after 40, 80 and 160
+cycles from a ladder that rose linearly from vin to 1.2 V (``signoff sim`` of ``pump_current``).
+Cause: that ladder is far from the phases' frozen state. Fix: the bench leads both plates low and
+presets each stage on the low side of the ladder, as the regulation bench does, which read 1.76,
+1.74 and 1.73 uA after 40, 120 and 400 cycles.
+
+**Stage preset out of step at ss_cold, mended.**
+The first cut's 100 cycles at ss_cold started with a refill. Fix: the regulation bench now holds
+vout at its preset through a switch for 20 cycles while the loop runs, and counts from the switch's
+opening, so the ladder is in step with the phases at every corner.
+
+Pump array layout
+-----------------
+
+**Extracted array too slow to simulate.**
+Symptom: 11 min 53 s a corner for the array's own row. Cause: Magic writes one device a finger
+(2976 devices). Fix: the layout script writes the simulated netlist with each device's fingers
+merged, which runs in 50 s and moved the figure by 0.4 %; signoff checks it against Magic's
+extraction.
+
+**Floating deep n-well invisible to LVS.**
+Symptom: with the ring's tie to vout removed, LVS still matched. Cause: no extracted device touches
+the deep n-well. Fix: the ring carries a vout port label of its own, so a missing tie opens the port.
+
+**The kit's well junction cannot stay in the drawn cell.**
+Symptom: kit pw2dn diodes in the schematic fail LVS (none in the layout), added to the project's
+netlist they fail signoff's extraction check, and a capacitance that scales with the corner cannot
+be read. Fix: each p-well's capacitance to deep n-well is set in the netlist to the kit diode's
+value at that well's mean bias in regulation at tt (273 to 340 fF), about 21 % low at ss_cold. The
+kit's variant without series resistance (``pw2dn_noresistor``) runs in a three-stage transient at
+ss_cold and ff_hot (0.091 and 2.75 uA against 0.115 and 2.72 uA with the linear value), but it
+cannot enter the drawn cell's netlist either, so forward conduction during start-up is still not
+simulated.
+
+**Magic's p-well capacitance is a third of the kit's.**
+Symptom: 97.6 fF a well against the kit diode's 273 to 340 fF, which read 2.27 uA at ss_cold for
+the array row where the kit value gives 2.06 uA. Fix: the kit value is set in the netlist.
+
+**Metal4 spacing errors.**
+Symptom: 108 errors of rule met4.5a. Cause: top-plate columns widened under the generator's narrow
+joints. Fix: the bar is joined through strips of the joint's width.
+
+**Driver modelled as a resistor alone.**
+Symptom: 1.32 uA at ss_cold on the array bench with a 70 ns RC edge (1.8 kohm), against 2.46 uA on
+the driver bench. Fix: a ramp with the driver's edge behind its settled output resistance.
+
+**Array over the area budget.**
+Symptom: the drawn array alone is 0.334 mm2 against 0.25 mm2 for the IP. Cause: the MIM units and
+their spacing take about 0.21 mm2 after the 20 % rise in stage capacitance, and the wells, rings
+and phase tracks the rest. Fix: none yet; row ``array_area`` is open.
+
 Clock source
 ------------
 
@@ -166,6 +218,36 @@ lvt load's mismatch dominates. Fix: load W/L 2.5/6.
 **False trip at low supply.**
 Symptom: the trip bench first reported a trip at 0.17 V. Cause: stop counted as high above half of
 vout, so 70 mV passed. Fix: the threshold is half of vref.
+
+**Ramp delay of the first cut.**
+The comparator bench on a 15 mV/us ramp (high range) and 1.5 mV/us (low range), each from the
+output's resting level, gives 1.05/1.34 us (stop/release) at tt, 1.39/1.35 us at ss_cold and
+0.81/1.62 us at ff_hot in high range, and 3.7 to 6.3 us in low range (``signoff sim`` of
+``cmp_ramp``). The offset rows also miss at ss_cold (10.30 mV) and ff_hot (-13.98 mV low range,
+-10.99 mV high range).
+
+**Clamped second stage, recorded attempts.**
+Each attempt was run by hand on signoff's generated decks with a scratch copy of the comparator, at
+tt in high range unless named. A second stage (lvt PMOS on the 5T output against a 20 nA sink)
+trips near the balanced level, and followers from its output clamp the 5T output.
+
+- lvt NMOS stop-side follower 2/0.5: 0.54/1.52 us; with body effect it left the output 100 mV
+  below the trip, and 51 nA from vout.
+- The same follower 8/0.15, and the mirror's extra gate load removed: 0.76/1.58 and 0.76/1.54 us.
+- A native nfet_03v3_nvt follower with a smaller second stage: 0.12/0.98 us, with about 6 mV of
+  systematic offset, since the second stage trips 200 mV from the balanced level.
+- Second-stage L of 1.5, 2.5 and 2 um: 0.46/0.70, 0.63/0.49 and 0.57/0.55 us; the last at ss_cold
+  1.23/0.69 us and at ff_hot -0.04/0.71 us, where the standard PMOS run follower could not conduct
+  at ss_cold and a third-stage PMOS leaked 21 nA at ff_hot (up to 71 nA from vout).
+- lvt followers on both sides with a vout-referenced third stage on a current-source load: levels
+  held at every corner, but 1.1 to 2.3 us at tt.
+- A weaker native follower and a longer third-stage NMOS: 0.56/0.98 us at tt, but in low range at
+  ff_hot the trip fell to 1.212 V and the current rose to 58 nA.
+
+Cause: each clamp level is the 5T output plus or minus a follower's V_GS, which spreads with the
+lvt PMOS threshold (0.27 to 0.72 V), while the next inverter's trip follows the NMOS threshold.
+Shrinking the mirror to a sixth of its area gained only 0.08 us, so the mirror is not the main
+delay. Fix: none of these held every row; the first-cut comparator stays.
 
 **High-range delay over budget.**
 Symptom: 0.51 to 0.95 us to stop and 0.79 to 1.12 us to release in high range, against 0.3 us

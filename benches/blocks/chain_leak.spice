@@ -1,55 +1,103 @@
-clk_driver pair stopped, leakage from vin in both static states
+Stopped clock chain in its frozen phase state: driver leakage and idle current from vin, both ranges
+.param ibias=25n
+.param t_stop=45u
+.param tend=120u
 
-* Each output is loaded with 120 pF, a stand-in for the pump array's phase
-* line (8 plates of 14 pF and the bottom-plate estimate). The plates hold no
-* DC path, so the leakage is that of the drivers alone.
+* Each plate is loaded with 180 pF, a stand-in for the pump array's phase line
+* (9 plates of 19.6 pF and the bottom-plate estimate). The plates hold no DC
+* path, so the drivers' current is their leakage alone.
 
-.param rsrc=1meg     $ phase generator NOR output at ss, 0 C
-.param thold=30u
+* SUPPLIES
+* Each chain has two 10 ohm feeds: ring, generator and bias on one, the
+* drivers on the other, so that the drivers' leakage can be read apart.
+vsup vdd 0 {vdd}
+vchain_hi vdd sense_chain_hi 0
+rchain_hi sense_chain_hi vin_hi 10
+cchain_hi vin_hi 0 10n
+vdrv_hi vdd sense_drv_hi 0
+rdrv_hi sense_drv_hi vdrv_hi 10
+cdrv_hi vdrv_hi 0 10n
+vchain_lo vdd sense_chain_lo 0
+rchain_lo sense_chain_lo vin_lo 10
+cchain_lo vin_lo 0 10n
+vdrv_lo vdd sense_drv_lo 0
+rdrv_lo sense_drv_lo vdrv_lo 10
+cdrv_lo vdrv_lo 0 10n
 
-* SUPPLY
-vsup sup 0 {vdd}
-rsup sup vin 10
-cres vin 0 10n
-vdrv vin vin_drv 0
+* CONTROLS
+* stop rises from the output domain once the low-range bias has settled
+vrange range_src 0 {vdd}
+rrange_hi range_src range_hi 10k
+rrange_lo 0 range_lo 10k
+vstop stop_src 0 pwl(0 0 {t_stop} 0 {t_stop + 20n} 1.25)
+rstop_hi stop_src stop_hi 10k
+rstop_lo stop_src stop_lo 10k
 
-* INPUTS
-* Both inputs low for the first hold, then both high.
-vsrc src 0 pwl(0 0 {thold} 0 {thold+20n} {vdd})
-rsrc1 src in1 {rsrc}
-rsrc2 src in2 {rsrc}
+* HIGH RANGE CHAIN
+ibias_hi vin_hi bias_hi {ibias}
+xring_hi vin_hi 0 bias_hi range_hi stop_hi clk_hi vbn_hi ring_osc
+xphase_hi vin_hi 0 clk_hi vbn_hi a1_hi a2_hi nonoverlap
+xdrive1_hi vdrv_hi 0 a1_hi phi1_hi clk_driver
+xdrive2_hi vdrv_hi 0 a2_hi phi2_hi clk_driver
+cphi1_hi phi1_hi 0 180p
+cphi2_hi phi2_hi 0 180p
 
-* DRIVERS
-xdrv1 vin_drv 0 in1 out1 clk_driver
-xdrv2 vin_drv 0 in2 out2 clk_driver
-cload1 out1 0 120p
-cload2 out2 0 120p
+* LOW RANGE CHAIN
+ibias_lo vin_lo bias_lo {ibias}
+xring_lo vin_lo 0 bias_lo range_lo stop_lo clk_lo vbn_lo ring_osc
+xphase_lo vin_lo 0 clk_lo vbn_lo a1_lo a2_lo nonoverlap
+xdrive1_lo vdrv_lo 0 a1_lo phi1_lo clk_driver
+xdrive2_lo vdrv_lo 0 a2_lo phi2_lo clk_driver
+cphi1_lo phi1_lo 0 180p
+cphi2_lo phi2_lo 0 180p
 
-.csparam thold={thold}
-.save i(vdrv)
-.tran 10n {2*thold}
+.csparam tend={tend}
+.save i(vchain_hi) i(vdrv_hi) i(vchain_lo) i(vdrv_lo) v(phi1_hi) v(phi2_hi) v(phi1_lo) v(phi2_lo) v(vdrv_hi)
+.option method=gear
 
 .control
-run
+tran 10n $&tend 0 10n
 
-* MEAN CURRENT OVER THE LAST THIRD OF EACH HOLD
-let thold_v = thold
-let t1 = 2*thold_v/3
-let t2 = thold_v
-let t3 = thold_v + t1
-let t4 = 2*thold_v
-let ileak_low = 1
-let ileak_high = 1
-meas tran ileak_low avg i(vdrv) from=$&t1 to=$&t2
-meas tran ileak_high avg i(vdrv) from=$&t3 to=$&t4
-let ileak_low_ua = 1e6*ileak_low
-let ileak_high_ua = 1e6*ileak_high
-let ileak_drv_ua = ileak_low_ua
-if ileak_high_ua > ileak_low_ua
-  let ileak_drv_ua = ileak_high_ua
+* MEAN CURRENTS OVER THE LAST QUARTER
+* Every figure starts at a plainly failing value, since a failed meas keeps the old one.
+let t1 = 0.75*tend
+let t2 = tend
+let i_drv_hi = 1
+let i_drv_lo = 1
+let i_chain_hi = 1
+let i_chain_lo = 1
+meas tran i_drv_hi avg i(vdrv_hi) from=$&t1 to=$&t2
+meas tran i_drv_lo avg i(vdrv_lo) from=$&t1 to=$&t2
+meas tran i_chain_hi avg i(vchain_hi) from=$&t1 to=$&t2
+meas tran i_chain_lo avg i(vchain_lo) from=$&t1 to=$&t2
+let ileak_drv_hi_ua = 1e6*i_drv_hi
+let ileak_drv_lo_ua = 1e6*i_drv_lo
+let ileak_drv_ua = ileak_drv_hi_ua
+if ileak_drv_lo_ua > ileak_drv_ua
+  let ileak_drv_ua = ileak_drv_lo_ua
 end
-echo "ileak_low_ua = $&ileak_low_ua"
-echo "ileak_high_ua = $&ileak_high_ua"
+let idle_hi_ua = 1e6*(i_chain_hi + i_drv_hi)
+let idle_lo_ua = 1e6*(i_chain_lo + i_drv_lo)
+
+* FROZEN STATE
+* 1 when one plate is above 90 % of vin and the other below 10 % in both
+* chains at the end of the run.
+let k = length(time) - 1
+let v_top = 0.9*v(vdrv_hi)[k]
+let v_bottom = 0.1*v(vdrv_hi)[k]
+let p1 = v(phi1_hi)[k]
+let p2 = v(phi2_hi)[k]
+let ok_hi = ((p1 gt v_top) and (p2 lt v_bottom)) or ((p2 gt v_top) and (p1 lt v_bottom))
+let p1 = v(phi1_lo)[k]
+let p2 = v(phi2_lo)[k]
+let ok_lo = ((p1 gt v_top) and (p2 lt v_bottom)) or ((p2 gt v_top) and (p1 lt v_bottom))
+let frozen_state_ok = ok_hi*ok_lo
+
+echo "ileak_drv_hi_ua = $&ileak_drv_hi_ua"
+echo "ileak_drv_lo_ua = $&ileak_drv_lo_ua"
 echo "ileak_drv_ua = $&ileak_drv_ua"
+echo "idle_hi_ua = $&idle_hi_ua"
+echo "idle_lo_ua = $&idle_lo_ua"
+echo "frozen_state_ok = $&frozen_state_ok"
 .endc
 .end

@@ -1,70 +1,150 @@
-Phase generator dead time driven by the ring oscillator
+Dead time at the plates: whole clock chain on the pump array, vout held at 1.2 V
 .param high_range=1
 .param ibias=25n
+.param vhold=1.2
+.param period={1e-5 - 9e-6*high_range}
+.param tstart={30u + 30u*(1 - high_range)}
+.param nperiod=4
+.csparam period={period}
+.csparam tstart={tstart}
+.csparam nperiod={nperiod}
 
 * SUPPLY
-vsup vdd 0 pwl(0 0 1u {vdd})
-rsup vdd vin 10
+vsup sup 0 {vdd}
+rsup sup vin 10
 creservoir vin 0 10n
 
 * CONTROLS
-vrange range_src 0 {high_range * vdd}
+vrange range_src 0 {high_range*vdd}
 rrange range_src range 10k
 rstop 0 stop 10k
-vflag range_flag 0 {high_range}
 
-* CLOCK CHAIN
+* CLOCK CHAIN AND PUMP
 ibias vin bias {ibias}
 xring vin 0 bias range stop clk vbn ring_osc
 xphase vin 0 clk vbn a1 a2 nonoverlap
+xdrive1 vin 0 a1 phi1 clk_driver
+xdrive2 vin 0 a2 phi2 clk_driver
+xpump vin 0 phi1 phi2 vout pump_array
+vout vout 0 {vhold}
 
-* LOADS
-* Stand-in of the clock driver input: nfet_01v8_lvt W=1 L=0.35, pfet_01v8_lvt W=4 L=0.5.
-.subckt driver_load in vin vss
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp out in vin vin sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-xload1 a1 vin 0 driver_load
-xload2 a2 vin 0 driver_load
+* WIRE LOADS, AS IN THE TOP LEVEL
+cw_clk clk 0 5f
+cw_a1 a1 0 5f
+cw_a2 a2 0 5f
+cw_vbn vbn 0 10f
+cw_stop stop 0 15f
+cw_range range 0 20f
 
-.save v(a1) v(a2) v(vin) v(range_flag)
-.tran 2n {40u + (1 - high_range) * 75u}
+* PRESET LADDER
+* Stage k starts at the low side of a linear ladder that ends at vhold, so the
+* plates carry their steady transfer current within a few cycles.
+.param nstage=9 swing={vdd/1.04}
+.param drop={(vdd + nstage*swing - vhold)/(nstage + 1)}
+.param step={swing - drop}
+.nodeset v(phi1)=0 v(phi2)=0
+.ic v(xpump.na[1])={vdd-drop+0*step} v(xpump.nb[1])={vdd-drop+0*step}
+.ic v(xpump.na[2])={vdd-drop+1*step} v(xpump.nb[2])={vdd-drop+1*step}
+.ic v(xpump.na[3])={vdd-drop+2*step} v(xpump.nb[3])={vdd-drop+2*step}
+.ic v(xpump.na[4])={vdd-drop+3*step} v(xpump.nb[4])={vdd-drop+3*step}
+.ic v(xpump.na[5])={vdd-drop+4*step} v(xpump.nb[5])={vdd-drop+4*step}
+.ic v(xpump.na[6])={vdd-drop+5*step} v(xpump.nb[6])={vdd-drop+5*step}
+.ic v(xpump.na[7])={vdd-drop+6*step} v(xpump.nb[7])={vdd-drop+6*step}
+.ic v(xpump.na[8])={vdd-drop+7*step} v(xpump.nb[8])={vdd-drop+7*step}
+.ic v(xpump.na[9])={vdd-drop+8*step} v(xpump.nb[9])={vdd-drop+8*step}
+
+.save v(vin) v(a1) v(a2) v(phi1) v(phi2)
+.option method=gear
 
 .control
-run
-let half = v(vin)[length(v(vin)) - 1] / 2
-let start = 30u + (1 - v(range_flag)[0]) * 30u
+* Edges need about 1 ns of resolution in both ranges.
+let tstop = tstart + (nperiod + 1)*period
+tran 1n $&tstop 0 1n
 
-* DEAD TIME
-* Both edges of four periods: a2 falling to a1 rising, and a1 falling to a2 rising.
-let dead = vector(8) * 0
+* LEVELS
+let vin_mean = 0
+meas tran vin_mean avg v(vin) from=$&tstart to=$&tstop
+let v10 = 0.1*vin_mean
+let v50 = 0.5*vin_mean
+let v90 = 0.9*vin_mean
+
+* EDGES
+* For each handover: the falling plate's 50 % and 10 % crossings, then the
+* rising plate's 10 %, 50 % and 90 % crossings, measured from a quarter period
+* before, where the rising plate is still low. The generator's own edges lead
+* the plates by the drivers' latency, so they are searched from half a period
+* before. Every figure starts at a plainly failing value, since a failed meas
+* keeps the old one.
+let n_edges = 2*nperiod
+let gap = vector(n_edges)*0 - 1
+let dead = vector(n_edges)*0 + period
+let rise = vector(n_edges)*0 + period
+let fall = vector(n_edges)*0 + period
+let gen = vector(n_edges)*0 + period
 let k = 0
-let t = start
-while k < 4
-  let t_a2f = t
-  let t_a1r = t
-  meas tran t_a2f when v(a2)=$&half fall=1 td=$&t
-  meas tran t_a1r when v(a1)=$&half rise=1 td=$&t_a2f
-  let dead[2 * k] = t_a1r - t_a2f
-  let t_a1f = t_a1r
-  let t_a2r = t_a1r
-  meas tran t_a1f when v(a1)=$&half fall=1 td=$&t_a1r
-  meas tran t_a2r when v(a2)=$&half rise=1 td=$&t_a1f
-  let dead[2 * k + 1] = t_a2r - t_a1f
-  let t = t_a2r
+let odd = 0
+let t = tstart
+while k < n_edges
+  if odd = 0
+    set down = phi1
+    set up = phi2
+    set down_in = a1
+    set up_in = a2
+  else
+    set down = phi2
+    set up = phi1
+    set down_in = a2
+    set up_in = a1
+  end
+  let t_f90 = tstop
+  let t_f50 = tstop
+  let t_f10 = tstop
+  let t_r10 = 0
+  let t_r50 = tstop
+  let t_r90 = tstop
+  let t_in_f = tstop
+  let t_in_r = tstop
+  meas tran t_f50 when v($down)=$&v50 fall=1 td=$&t
+  let t_from = t_f50 - period/4
+  meas tran t_f90 when v($down)=$&v90 fall=1 td=$&t_from
+  meas tran t_f10 when v($down)=$&v10 fall=1 td=$&t_from
+  meas tran t_r10 when v($up)=$&v10 rise=1 td=$&t_from
+  meas tran t_r50 when v($up)=$&v50 rise=1 td=$&t_from
+  meas tran t_r90 when v($up)=$&v90 rise=1 td=$&t_from
+  let t_from = t_f50 - period/2
+  meas tran t_in_f when v($down_in)=$&v50 fall=1 td=$&t_from
+  meas tran t_in_r when v($up_in)=$&v50 rise=1 td=$&t_in_f
+  let gap[k] = t_r10 - t_f10
+  let dead[k] = t_r50 - t_f50
+  let rise[k] = t_r90 - t_r10
+  let fall[k] = t_f10 - t_f90
+  let gen[k] = t_in_r - t_in_f
+  let t = t_f50 + period/4
+  let odd = 1 - odd
   let k = k + 1
 end
-let dead_min_ns = vecmin(dead) * 1e9
-let dead_max_ns = vecmax(dead) * 1e9
+let gap_min_ns = 1e9*vecmin(gap)
+let dead_min_ns = 1e9*vecmin(dead)
+let dead_max_ns = 1e9*vecmax(dead)
+let rise_ns = 1e9*vecmax(rise)
+let fall_ns = 1e9*vecmax(fall)
+let gen_dead_min_ns = 1e9*vecmin(gen)
+let gen_dead_max_ns = 1e9*vecmax(gen)
 
 * OVERLAP
-let both = (v(a1) gt half) * (v(a2) gt half) * (time gt 10u)
+* Time with both plates above half of vin, summed over the window.
+let both = (v(phi1) gt v50)*(v(phi2) gt v50)*(time gt tstart)
 let n = length(both)
 let dt = time[1,n-1] - time[0,n-2]
-let overlap_ns = mean(both[0,n-2] * dt) * (n - 1) * 1e9
+let overlap_ns = 1e9*mean(both[0,n-2]*dt)*(n - 1)
 
+echo "gap_min_ns = $&gap_min_ns"
 echo "dead_min_ns = $&dead_min_ns"
 echo "dead_max_ns = $&dead_max_ns"
 echo "overlap_ns = $&overlap_ns"
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "gen_dead_min_ns = $&gen_dead_min_ns"
+echo "gen_dead_max_ns = $&gen_dead_max_ns"
 .endc
 .end

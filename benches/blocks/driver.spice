@@ -1,87 +1,153 @@
-clk_driver pair on the pump load, vout held at 1.2 V
+clk_driver pair on the pump array from the real phase generator, vout held at 1.2 V
+.param ibias=25n
+.param vhold=1.2
+.param period=1u
+.param ncycle=40 nwindow=10
+.csparam period={period}
+.csparam ncycle={ncycle}
+.csparam nwindow={nwindow}
 
-.param freq=1meg
-.param rsrc=1meg     $ phase generator NOR output at ss, 0 C
-.param tedge=20n
-.param tdead=75n
-.param ncycle=60
-.param nwindow=10
-
-* SUPPLY
+* SUPPLIES
+* The drivers have a feed of their own so that their charge can be read apart.
 vsup sup 0 {vdd}
 rsup sup vin 10
 cres vin 0 10n
 vdrv vin vin_drv 0
+vsup_gen sup_gen 0 {vdd}
+rsup_gen sup_gen vin_gen 10
+cres_gen vin_gen 0 10n
 
-* PHASE SOURCES
-vsrc1 src1 0 pulse(0 {vdd} {tedge} {tedge} {tedge} {0.5/freq-tdead-tedge} {1/freq})
-vsrc2 src2 0 pulse(0 {vdd} {0.5/freq+tedge} {tedge} {tedge} {0.5/freq-tdead-tedge} {1/freq})
-rsrc1 src1 in1 {rsrc}
-rsrc2 src2 in2 {rsrc}
+* CLOCK SOURCE, HIGH RANGE
+ibias vin_gen bias {ibias}
+vrange range_src 0 {vdd}
+rrange range_src range 10k
+rstop 0 stop 10k
+xring vin_gen 0 bias range stop clk vbn ring_osc
+xphase vin_gen 0 clk vbn a1 a2 nonoverlap
+cw_clk clk 0 5f
+cw_a1 a1 0 5f
+cw_a2 a2 0 5f
+cw_vbn vbn 0 10f
 
-* DRIVERS
-xdrv1 vin_drv 0 in1 out1 clk_driver
-xdrv2 vin_drv 0 in2 out2 clk_driver
+* DRIVERS AND PUMP
+xdrv1 vin_drv 0 a1 out1 clk_driver
+xdrv2 vin_drv 0 a2 out2 clk_driver
 vphi1 out1 phi1 0
 vphi2 out2 phi2 0
-
-* PUMP ON THE DRIVERS
 xpump vin 0 phi1 phi2 vout pump_array
-vhold vout 0 1.2
+vhold vout 0 {vhold}
 
 * REFERENCE PUMP ON IDEAL EDGES
-* Bench-only reference with its own supply. The phases switch in 2 ns through
-* 10 ohm, centred on the edges of the driver inputs so that the dead time is
-* the same.
+* Bench-only copy with its own supply. Its plates switch in about 2 ns through
+* 10 ohm at the generator's own crossings, so the dead time is the generator's.
 vsup_ref sup_ref 0 {vdd}
 rsup_ref sup_ref vin_ref 10
 cres_ref vin_ref 0 10n
-vref1 rsrc_ref1 0 pulse(0 {vdd} {1.5*tedge-1n} 2n 2n {0.5/freq-tdead-2n} {1/freq})
-vref2 rsrc_ref2 0 pulse(0 {vdd} {0.5/freq+1.5*tedge-1n} 2n 2n {0.5/freq-tdead-2n} {1/freq})
-rref1 rsrc_ref1 phi1_ref 10
-rref2 rsrc_ref2 phi2_ref 10
+bphi1_ref phi1_src 0 v={vdd}*(0.5 + 0.5*tanh((v(a1) - {vdd}/2)/0.01))
+bphi2_ref phi2_src 0 v={vdd}*(0.5 + 0.5*tanh((v(a2) - {vdd}/2)/0.01))
+rphi1_ref phi1_src phi1_ref 10
+rphi2_ref phi2_src phi2_ref 10
 xpump_ref vin_ref 0 phi1_ref phi2_ref vout_ref pump_array
-vhold_ref vout_ref 0 1.2
+vhold_ref vout_ref 0 {vhold}
 
-.csparam period={1/freq}
-.csparam ncycle={ncycle}
-.csparam nwindow={nwindow}
+* PRESET LADDER
+* Stage k starts at the low side of a linear ladder that ends at vhold, so that
+* both pumps settle within the run.
+.param nstage=9 swing={vdd/1.04}
+.param drop={(vdd + nstage*swing - vhold)/(nstage + 1)}
+.param step={swing - drop}
+.nodeset v(phi1)=0 v(phi2)=0 v(phi1_ref)=0 v(phi2_ref)=0
+.ic v(xpump.na[1])={vdd-drop+0*step} v(xpump.nb[1])={vdd-drop+0*step}
+.ic v(xpump.na[2])={vdd-drop+1*step} v(xpump.nb[2])={vdd-drop+1*step}
+.ic v(xpump.na[3])={vdd-drop+2*step} v(xpump.nb[3])={vdd-drop+2*step}
+.ic v(xpump.na[4])={vdd-drop+3*step} v(xpump.nb[4])={vdd-drop+3*step}
+.ic v(xpump.na[5])={vdd-drop+4*step} v(xpump.nb[5])={vdd-drop+4*step}
+.ic v(xpump.na[6])={vdd-drop+5*step} v(xpump.nb[6])={vdd-drop+5*step}
+.ic v(xpump.na[7])={vdd-drop+6*step} v(xpump.nb[7])={vdd-drop+6*step}
+.ic v(xpump.na[8])={vdd-drop+7*step} v(xpump.nb[8])={vdd-drop+7*step}
+.ic v(xpump.na[9])={vdd-drop+8*step} v(xpump.nb[9])={vdd-drop+8*step}
+.ic v(xpump_ref.na[1])={vdd-drop+0*step} v(xpump_ref.nb[1])={vdd-drop+0*step}
+.ic v(xpump_ref.na[2])={vdd-drop+1*step} v(xpump_ref.nb[2])={vdd-drop+1*step}
+.ic v(xpump_ref.na[3])={vdd-drop+2*step} v(xpump_ref.nb[3])={vdd-drop+2*step}
+.ic v(xpump_ref.na[4])={vdd-drop+3*step} v(xpump_ref.nb[4])={vdd-drop+3*step}
+.ic v(xpump_ref.na[5])={vdd-drop+4*step} v(xpump_ref.nb[5])={vdd-drop+4*step}
+.ic v(xpump_ref.na[6])={vdd-drop+5*step} v(xpump_ref.nb[6])={vdd-drop+5*step}
+.ic v(xpump_ref.na[7])={vdd-drop+6*step} v(xpump_ref.nb[7])={vdd-drop+6*step}
+.ic v(xpump_ref.na[8])={vdd-drop+7*step} v(xpump_ref.nb[8])={vdd-drop+7*step}
+.ic v(xpump_ref.na[9])={vdd-drop+8*step} v(xpump_ref.nb[9])={vdd-drop+8*step}
 
-.save v(vin) v(phi1) v(phi2) i(vdrv) i(vphi1) i(vphi2) i(vhold) i(vhold_ref)
-.tran 2n {ncycle/freq}
+.save v(vin) v(a1) v(a2) v(phi1) v(phi2) i(vdrv) i(vphi1) i(vphi2) i(vhold) i(vhold_ref)
+
+* Gear integration at a 0.5 ns step. The trapezoidal rule at 2 ns left an off
+* last-stage PMOS carrying 50 uA in place of its 50 nA leakage, and a coarser
+* step lets the ideal-edge pump gain 2 to 4 %.
+.option method=gear
 
 .control
-run
+let tstop = ncycle*period
+tran 0.5n $&tstop 0 0.5n
 
 * MEASUREMENT WINDOW
-let tstop = ncycle*period
-let tstart = tstop - nwindow*period
+* The ring sets the period; the window is the last nwindow of its periods.
+let vin_mean_v = 0
+let t_from = tstop - nwindow*period
+meas tran vin_mean_v avg v(vin) from=$&t_from to=$&tstop
+let v10 = 0.1*vin_mean_v
+let v50 = 0.5*vin_mean_v
+let v90 = 0.9*vin_mean_v
+let t_first = 0
+let t_last = tstop
+meas tran t_last when v(a1)=$&v50 rise=last
+let t_from = t_last - (nwindow + 0.5)*period
+meas tran t_first when v(a1)=$&v50 rise=1 td=$&t_from
+let cycles = 0
+let t_cross = t_first
+let t_next = t_first
+let t_end = t_last - period/4
+while t_next < t_end
+  let t_after = t_cross + period/2
+  meas tran t_next when v(a1)=$&v50 rise=1 td=$&t_after
+  let t_cross = t_next
+  let cycles = cycles + 1
+end
+let tstart = t_first
+let tstop = t_cross
+let period_ns = 1e9*(tstop - tstart)/cycles
 
 * Every figure starts at a plainly failing value, because a failed meas
 * leaves the vector as it was.
-let vin_mean_v = 0
-let rise_ns = 1e9*tstop
-let fall_ns = 1e9*tstop
+let rise_ns = 1e9*period
+let fall_ns = 1e9*period
+let gen_dead_ns = 0
+let plate_dead_ns = 0
 let t10_up = tstart
 let t90_up = tstop
 let t90_down = tstart
 let t10_down = tstop
+let t_a2f = tstop
+let t_a1r = tstart
+let t_p2f = tstop
+let t_p1r = tstart
 let q_supply = 0
 let q_phase = 0
 let iout = 0
 let iout_ideal = 1
-meas tran vin_mean_v avg v(vin) from=$&tstart to=$&tstop
-let v10 = 0.1*vin_mean_v
-let v90 = 0.9*vin_mean_v
 
-* EDGES OF PHI1
+* EDGES OF PHI1 AND THE DEAD TIME BEFORE THEM
 meas tran t10_up when v(phi1)=$&v10 rise=1 td=$&tstart
 meas tran t90_up when v(phi1)=$&v90 rise=1 td=$&tstart
 meas tran t90_down when v(phi1)=$&v90 fall=1 td=$&t90_up
 meas tran t10_down when v(phi1)=$&v10 fall=1 td=$&t90_up
+let t_from = tstart - period/2
+meas tran t_a2f when v(a2)=$&v50 fall=1 td=$&t_from
+meas tran t_a1r when v(a1)=$&v50 rise=1 td=$&t_a2f
+let t_from = tstart - period/4
+meas tran t_p2f when v(phi2)=$&v50 fall=1 td=$&t_from
+meas tran t_p1r when v(phi1)=$&v50 rise=1 td=$&t_p2f
 let rise_ns = 1e9*(t90_up - t10_up)
 let fall_ns = 1e9*(t10_down - t90_down)
-let settled_pct = 100*(t90_down - t90_up)/(0.5*period)
+let gen_dead_ns = 1e9*(t_a1r - t_a2f)
+let plate_dead_ns = 1e9*(t_p1r - t_p2f)
 
 * CHARGE PER CYCLE
 * Supply current that leaves through a phase output is pump charge. The rest
@@ -92,8 +158,8 @@ let ipos = i(vphi1)*(i(vphi1) gt 0) + i(vphi2)*(i(vphi2) gt 0)
 let iphase = ipos*(ipos le i(vdrv)) + i(vdrv)*(ipos gt i(vdrv))
 meas tran q_supply integ i(vdrv) from=$&tstart to=$&tstop
 meas tran q_phase integ iphase from=$&tstart to=$&tstop
-let q_pump_pc = 1e12*q_phase/nwindow
-let q_driver_pc = 1e12*(q_supply - q_phase)/nwindow
+let q_pump_pc = 1e12*q_phase/cycles
+let q_driver_pc = 1e12*(q_supply - q_phase)/cycles
 
 * OUTPUT CURRENT
 meas tran iout avg i(vhold) from=$&tstart to=$&tstop
@@ -103,9 +169,11 @@ let iout_ideal_ua = 1e6*iout_ideal
 let iout_ratio_pct = 100*iout/iout_ideal
 
 echo "vin_mean_v = $&vin_mean_v"
+echo "period_ns = $&period_ns"
+echo "gen_dead_ns = $&gen_dead_ns"
+echo "plate_dead_ns = $&plate_dead_ns"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
-echo "settled_pct = $&settled_pct"
 echo "q_driver_pc = $&q_driver_pc"
 echo "q_pump_pc = $&q_pump_pc"
 echo "iout_ua = $&iout_ua"

@@ -69,9 +69,15 @@ meas tran t_hi_a when v(clk_hi)=$&half rise=1 td=40u
 meas tran t_hi_b when v(clk_hi)=$&half rise=41 td=40u
 meas tran t_lo_a when v(clk_lo)=$&half rise=1 td=40u
 meas tran t_lo_b when v(clk_lo)=$&half rise=6 td=40u
+let t_hi_f = 110u
+let t_lo_f = 110u
+meas tran t_hi_f when v(clk_hi)=$&half fall=1 td=$&t_hi_a
+meas tran t_lo_f when v(clk_lo)=$&half fall=1 td=$&t_lo_a
 let freq_hi_khz = 40 / (t_hi_b - t_hi_a) / 1e3
 let freq_lo_khz = 5 / (t_lo_b - t_lo_a) / 1e3
 let ratio = freq_hi_khz / freq_lo_khz
+let duty_hi_pct = 100 * (t_hi_f - t_hi_a) * freq_hi_khz * 1e3
+let duty_lo_pct = 100 * (t_lo_f - t_lo_a) * freq_lo_khz * 1e3
 
 * INPUT CURRENT
 meas tran i_hi avg i(vsense_hi) from=$&t_hi_a to=$&t_hi_b
@@ -90,6 +96,8 @@ let stop_edges = mean(flips) * (n - 1)
 echo "freq_hi_khz = $&freq_hi_khz"
 echo "freq_lo_khz = $&freq_lo_khz"
 echo "ratio = $&ratio"
+echo "duty_hi_pct = $&duty_hi_pct"
+echo "duty_lo_pct = $&duty_lo_pct"
 echo "iin_run_hi_ua = $&iin_run_hi_ua"
 echo "iin_run_lo_ua = $&iin_run_lo_ua"
 echo "iin_stop_ua = $&iin_stop_ua"

@@ -1,6 +1,6 @@
 pump stage device: forward fit, reverse-phase junction current, top-plate load
-.param width=550 c_chain=16.4p
-.csparam width=550 c_chain=16.4p
+.param width=670 c_chain=19.6p
+.csparam width=670 c_chain=19.6p
 
 * FORWARD, WELL SWITCHED TO THE CATHODE
 va1 a1 0 0.25

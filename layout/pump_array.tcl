@@ -1,0 +1,358 @@
+# SIZES FROM THE SIZING FLOW
+source build/sizing/pump_size.tcl
+set unit_side 28.6
+set unit_pf [expr {$unit_side * $unit_side * 2.0e-3}]
+set units [expr {round($stage_cap_pf / 2.0 / $unit_pf)}]
+set fingers [expr {round($diode_width_um / 2.0 / 5.0)}]
+set diodes [expr {$stages + 1}]
+
+# Each diode is drawn as two rows of fingers in one guard ring, and each
+# capacitor as three columns of units.
+if {$fingers % 2 != 0 || $units % 3 != 0} {
+    puts stderr "pump_array: $fingers fingers or $units MIM units do not fit the floorplan"
+    exit 1
+}
+set row_fingers [expr {$fingers / 2}]
+set cap_rows [expr {$units / 3}]
+
+# HELPERS
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc place {cell x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0
+}
+
+proc generate {device args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device generated {*}$args
+    select cell generated
+    set def [instance list celldef generated]
+    delete
+    select clear
+    return $def
+}
+
+# via1 with its metal pads, long side along dir
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} {set wx 0.13; set wy 0.16} else {set wx 0.16; set wy 0.13}
+    rect m1 [expr {$x - $wx}] [expr {$y - $wy}] [expr {$x + $wx}] [expr {$y + $wy}]
+    rect m2 [expr {$x - $wx}] [expr {$y - $wy}] [expr {$x + $wx}] [expr {$y + $wy}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# m2 to m4 stack on a square of side 2 half
+proc stack24 {x y half} {
+    set inner [expr {$half - 0.2}]
+    rect m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect m3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect m4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via2 [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
+    rect via3 [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
+}
+
+# STAGE DIODE
+# Diode-connected device with its two well switches in a p-well of its own.
+# Anode (drains and gates) is metal1, cathode (sources) is metal2; the cell's
+# terminals are the metal2 bars a (left) and k (right).
+cellname create stage_diode
+load stage_diode
+set diode [generate sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf $row_fingers m 2 guard 1]
+set switch [generate sky130_fd_pr__nfet_01v8_lvt w 0.5 l 0.15 nf 1 guard 1 botc 0]
+
+set pitch 0.79
+set half_span [expr {$row_fingers * $pitch / 2.0}]
+set ring_x [expr {$half_span + 0.655}]
+set ring_y 6.415
+set switch_x [expr {$ring_x + 0.6 + 0.875}]
+set a_x [expr {-$ring_x - 2.18}]
+set k_x [expr {$switch_x + 1.7}]
+set gate_x [expr {$half_span - 0.165}]
+
+place $diode 0 0
+place $switch $switch_x 3.0
+place $switch $switch_x -3.0
+
+rect pwell [expr {-$ring_x - 0.4}] [expr {-$ring_y - 0.4}] [expr {$switch_x + 1.275}] [expr {$ring_y + 0.4}]
+
+# anode: every drain strip runs through the three gate lines
+foreach y {-5.82 0.0 5.82} {
+    set h [expr {$y == 0.0 ? 0.385 : 0.115}]
+    rect m1 [expr {$a_x - 0.16}] [expr {$y - $h}] $gate_x [expr {$y + $h}]
+    via1 $a_x $y h
+}
+for {set j 0} {$j <= $row_fingers} {incr j 2} {
+    set x [expr {-$half_span + $j * $pitch}]
+    rect m1 [expr {$x - 0.115}] -5.935 [expr {$x + 0.115}] 5.935
+}
+rect m2 [expr {$a_x - 0.5}] -6.2 [expr {$a_x + 0.5}] 6.2
+
+# cathode: a metal2 strap over each row of sources
+for {set j 1} {$j <= $row_fingers} {incr j 2} {
+    set x [expr {-$half_span + $j * $pitch}]
+    via1 $x 3.045
+    via1 $x -3.045
+}
+foreach y {3.045 -3.045} {
+    rect m2 [expr {-$half_span + $pitch - 0.2}] [expr {$y - 0.5}] [expr {$k_x + 0.5}] [expr {$y + 0.5}]
+}
+rect m2 [expr {$k_x - 0.5}] -6.2 [expr {$k_x + 0.5}] 6.2
+
+# well switches: drains to the ring, upper gate on the anode, lower gate on the cathode
+foreach y {3.0 -3.0} {
+    rect li [expr {$switch_x - 0.875}] [expr {$y - 0.24}] [expr {$switch_x - 0.135}] [expr {$y - 0.07}]
+    rect li [expr {$ring_x - 0.12}] [expr {$y - 0.6}] [expr {$switch_x - 0.705}] [expr {$y - 0.43}]
+}
+rect m1 [expr {$switch_x - 0.145}] 3.255 [expr {$switch_x + 0.145}] 5.935
+rect m1 $gate_x 5.705 [expr {$switch_x + 0.145}] 5.935
+rect m1 [expr {$switch_x + 0.105}] 2.73 [expr {$k_x + 0.16}] 2.96
+via1 $k_x 2.845 h
+rect m1 [expr {$switch_x - 0.145}] -2.745 [expr {$switch_x + 0.145}] -1.4
+rect m1 [expr {$switch_x - 0.145}] -1.63 [expr {$k_x + 0.16}] -1.4
+via1 $k_x -1.515 h
+rect m1 [expr {$switch_x + 0.105}] -5.935 [expr {$switch_x + 0.335}] -2.905
+rect m1 $gate_x -5.935 [expr {$switch_x + 0.335}] -5.705
+
+set island_left [expr {-$ring_x - 0.4}]
+set island_right [expr {$switch_x + 1.275}]
+set island_half [expr {$ring_y + 0.4}]
+
+# STAGE CAPACITOR
+# Units joined on metal3 (bottom plate) and on a metal4 bar along the lower
+# edge (top plate), which faces the diodes.
+cellname create stage_cap
+load stage_cap
+set cap [generate sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side nx 3 ny $cap_rows]
+place $cap 0 0
+set cap_half_w 46.89
+set cap_half_h [expr {$cap_rows * 30.2 / 2.0}]
+rect m3 -$cap_half_w [expr {-$cap_half_h + 0.6}] $cap_half_w [expr {$cap_half_h - 0.6}]
+foreach column {-31.66 0.0 31.66} {
+    rect m4 [expr {$column - 0.99}] [expr {-$cap_half_h - 1.2}] [expr {$column - 0.47}] -$cap_half_h
+}
+set bar_top [expr {-$cap_half_h - 1.2}]
+set bar_bottom [expr {$bar_top - 2.0}]
+rect m4 [expr {-$cap_half_w + 0.4}] $bar_bottom [expr {$cap_half_w - 0.4}] $bar_top
+
+proc tag {name layer x y {half 0.5}} {
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    label $name center $layer
+}
+
+# FLOORPLAN
+cellname create pump_array
+load pump_array
+
+set cap_pitch 96.0
+set diode_row 8.0
+set cap_row [expr {-$bar_bottom + 21.4}]
+set plate_edge [expr {$cap_half_h - 0.6}]
+set inner_track [expr {$cap_row + $cap_half_h + 2.6}]
+set outer_track [expr {$inner_track + 7.0}]
+set first_diode [expr {-$cap_pitch / 2.0 - 0.5}]
+set last_diode [expr {$first_diode + $stages * $cap_pitch}]
+set left_phase [expr {$first_diode + $a_x - 14.0}]
+set right_phase [expr {$last_diode + $k_x + 11.0}]
+set vin_x [expr {$left_phase - 5.5}]
+set vout_x [expr {$right_phase + 10.0}]
+
+# DIODE ROWS AND DEEP N-WELL
+for {set i 0} {$i < $diodes} {incr i} {
+    set x [expr {$first_diode + $i * $cap_pitch}]
+    place stage_diode $x $diode_row
+    place stage_diode $x -$diode_row v
+    tag wa\[$i\] li [expr {$x - $ring_x + 0.085}] $diode_row 0.05
+    tag wb\[$i\] li [expr {$x - $ring_x + 0.085}] -$diode_row 0.05
+}
+set dnw_left [expr {$first_diode + $island_left - 4.0}]
+set dnw_right [expr {$last_diode + $island_right + 4.0}]
+set dnw_top [expr {$diode_row + $island_half + 4.0}]
+rect nwell [expr {$dnw_left - 0.4}] [expr {-$dnw_top - 0.4}] [expr {$dnw_right + 0.4}] [expr {$dnw_top + 0.4}]
+for {set i 0} {$i < $diodes} {incr i} {
+    set x [expr {$first_diode + $i * $cap_pitch}]
+    foreach y [list $diode_row -$diode_row] {
+        box values [um [expr {$x + $island_left}]] [um [expr {$y - $island_half}]] \
+            [um [expr {$x + $island_right}]] [um [expr {$y + $island_half}]]
+        erase nwell
+    }
+}
+rect dnwell $dnw_left -$dnw_top $dnw_right $dnw_top
+
+# n-well ring, contacted along its whole length
+set ring_left [expr {$dnw_left + 1.2}]
+set ring_right [expr {$dnw_right - 1.2}]
+set ring_top [expr {$dnw_top - 1.2}]
+foreach {layer half} {nsd 0.335 li 0.165 m1 0.2} {
+    rect $layer [expr {$ring_left - $half}] [expr {-$ring_top - $half}] [expr {$ring_left + $half}] [expr {$ring_top + $half}]
+    rect $layer [expr {$ring_right - $half}] [expr {-$ring_top - $half}] [expr {$ring_right + $half}] [expr {$ring_top + $half}]
+    rect $layer [expr {$ring_left - $half}] [expr {$ring_top - $half}] [expr {$ring_right + $half}] [expr {$ring_top + $half}]
+    rect $layer [expr {$ring_left - $half}] [expr {-$ring_top - $half}] [expr {$ring_right + $half}] [expr {-$ring_top + $half}]
+}
+foreach layer {nsc mcon} {
+    rect $layer [expr {$ring_left - 0.085}] [expr {-$ring_top + 0.3}] [expr {$ring_left + 0.085}] [expr {$ring_top - 0.3}]
+    rect $layer [expr {$ring_right - 0.085}] [expr {-$ring_top + 0.3}] [expr {$ring_right + 0.085}] [expr {$ring_top - 0.3}]
+    rect $layer [expr {$ring_left + 0.3}] [expr {$ring_top - 0.085}] [expr {$ring_right - 0.3}] [expr {$ring_top + 0.085}]
+    rect $layer [expr {$ring_left + 0.3}] [expr {-$ring_top - 0.085}] [expr {$ring_right - 0.3}] [expr {-$ring_top + 0.085}]
+}
+
+# ring tie to the output wiring
+rect via1 [expr {$ring_right - 0.13}] -0.8 [expr {$ring_right + 0.13}] 0.8
+
+# STAGE NODES
+# Node i joins the cathode of diode i-1, the anode of diode i and the top
+# plate of capacitor i, which sits right above the gap between the two.
+for {set i 0} {$i < $stages} {incr i} {
+    set x [expr {$i * $cap_pitch}]
+    foreach side {1 -1} {
+        set y [expr {$side * $diode_row}]
+        rect m2 [expr {$x - 18.7}] [expr {$y - 1.0}] [expr {$x + 18.7}] [expr {$y + 1.0}]
+        stack24 $x $y 1.0
+        tag [expr {$side > 0 ? "na" : "nb"}]\[[expr {$i + 1}]\] m2 [expr {$x - 10.0}] $y
+        set bar [expr {$side * ($cap_row + $bar_top)}]
+        rect m4 [expr {$x - 1.5}] [expr {min($y, $bar)}] [expr {$x + 1.5}] [expr {max($y, $bar)}]
+    }
+}
+
+# CAPACITOR ROWS
+# Chain A (upper row) starts on phi1, chain B (lower row) on phi2. Each phase
+# line is an outer metal3 track along one row and an inner metal2 track along
+# the other, so both phases carry the same plates and wire.
+for {set i 0} {$i < $stages} {incr i} {
+    set x [expr {$i * $cap_pitch}]
+    place stage_cap $x $cap_row
+    place stage_cap $x -$cap_row v
+    set base [expr {$cap_row + $plate_edge}]
+    if {$i % 2 == 0} {
+        rect m3 [expr {$x - 3.0}] $base [expr {$x + 3.0}] [expr {$outer_track + 5.0}]
+        rect m3 [expr {$x - 3.0}] [expr {-$outer_track - 5.0}] [expr {$x + 3.0}] -$base
+    } else {
+        rect m3 [expr {$x - 3.0}] $base [expr {$x + 3.0}] [expr {$inner_track + 5.0}]
+        rect via2 [expr {$x - 2.5}] [expr {$inner_track + 0.5}] [expr {$x + 2.5}] [expr {$inner_track + 4.5}]
+        rect m3 [expr {$x - 3.0}] [expr {-$inner_track - 5.0}] [expr {$x + 3.0}] -$base
+        rect via2 [expr {$x - 2.5}] [expr {-$inner_track - 4.5}] [expr {$x + 2.5}] [expr {-$inner_track - 0.5}]
+    }
+}
+
+# PHASE LINES
+set track_left $left_phase
+set track_right [expr {$right_phase + 5.0}]
+rect m2 $track_left $inner_track $track_right [expr {$inner_track + 5.0}]
+rect m3 $track_left $outer_track $track_right [expr {$outer_track + 5.0}]
+rect m2 $track_left [expr {-$inner_track - 5.0}] $track_right -$inner_track
+rect m3 $track_left [expr {-$outer_track - 5.0}] $track_right -$outer_track
+rect m3 $left_phase [expr {-$inner_track - 5.0}] [expr {$left_phase + 5.0}] [expr {$outer_track + 5.0}]
+rect via2 [expr {$left_phase + 0.5}] [expr {-$inner_track - 4.5}] [expr {$left_phase + 4.5}] [expr {-$inner_track - 0.5}]
+rect m3 $right_phase [expr {-$outer_track - 5.0}] [expr {$right_phase + 5.0}] [expr {$inner_track + 5.0}]
+rect via2 [expr {$right_phase + 0.5}] [expr {$inner_track + 0.5}] [expr {$right_phase + 4.5}] [expr {$inner_track + 4.5}]
+
+# INPUT AND OUTPUT
+set first_a [expr {$first_diode + $a_x}]
+set last_k [expr {$last_diode + $k_x}]
+rect m2 [expr {$first_a - 0.5}] [expr {-$diode_row - 6.2}] [expr {$first_a + 0.5}] [expr {$diode_row + 6.2}]
+rect m2 $vin_x -1.0 $first_a 1.0
+rect m2 [expr {$last_k - 0.5}] [expr {-$diode_row - 6.2}] [expr {$last_k + 0.5}] [expr {$diode_row + 6.2}]
+rect m2 $last_k -3.0 [expr {$vout_x + 5.0}] 3.0
+stack24 [expr {$vin_x + 2.5}] 0.0 2.5
+
+# VIN DECOUPLING
+# Two long-channel devices in a strip below the lower phase tracks, beside
+# the capacitors and never under a bottom plate.
+set decap [generate sky130_fd_pr__nfet_01v8_lvt w 20 l 20 nf 20 guard 1 viagl 100 viagr 100]
+set decap_half 203.555
+set decap_y [expr {-$outer_track - 5.0 - 14.0}]
+set decap_left [expr {$vin_x + 6.0}]
+set decap_pitch [expr {2.0 * $decap_half + 1.0}]
+for {set n 0} {$n < 2} {incr n} {
+    set cx [expr {$decap_left + $decap_half + $n * $decap_pitch}]
+    place $decap $cx $decap_y
+    rect m1 [expr {$cx - 202.735}] [expr {$decap_y + 10.16}] [expr {$cx + 202.735}] [expr {$decap_y + 10.39}]
+    for {set k 0} {$k < 20} {incr k} {
+        set x [expr {$cx - 192.755 + $k * 20.29}]
+        rect m1 [expr {$x - 0.5}] [expr {$decap_y + 10.16}] [expr {$x + 0.5}] [expr {$decap_y + 10.7}]
+        rect via1 [expr {$x - 0.4}] [expr {$decap_y + 10.2}] [expr {$x + 0.4}] [expr {$decap_y + 10.64}]
+    }
+    for {set j 0} {$j <= 20} {incr j} {
+        via1 [expr {$cx - 202.9 + $j * 20.29}] $decap_y
+    }
+    via1 [expr {$cx - 203.47}] $decap_y
+    via1 [expr {$cx + 203.47}] $decap_y
+}
+set decap_right [expr {$decap_left + 2.0 * $decap_pitch}]
+rect m2 $vin_x [expr {$decap_y + 10.1}] $decap_right [expr {$decap_y + 11.6}]
+rect m2 $vin_x [expr {$decap_y + 10.1}] [expr {$vin_x + 5.0}] [expr {$decap_y + 15.1}]
+stack24 [expr {$vin_x + 2.5}] [expr {$decap_y + 12.6}] 2.5
+rect m4 $vin_x [expr {$decap_y + 10.1}] [expr {$vin_x + 5.0}] 2.5
+rect m2 $decap_left [expr {$decap_y - 1.0}] $decap_right [expr {$decap_y + 1.0}]
+
+# PORTS
+proc pin {name layer x y} {
+    tag $name $layer $x $y
+    port make
+}
+pin vin m4 [expr {$vin_x + 2.5}] [expr {-$diode_row - 40.0}]
+pin vss m2 [expr {$decap_right - 5.0}] $decap_y
+pin phi1 m3 [expr {$track_left + 10.0}] [expr {$outer_track + 2.5}]
+pin phi2 m3 [expr {$track_left + 10.0}] [expr {-$outer_track - 2.5}]
+pin vout m2 [expr {$vout_x + 2.5}] 0.0
+
+# The ring carries a vout label of its own, so that LVS reports the port open
+# when the deep n-well is not tied to the output wiring.
+pin vout m1 [expr {$ring_left + 20.0}] $ring_top
+
+# OUTPUT
+file mkdir build/layout
+select top cell
+gds write build/layout/pump_array.gds
+
+# EXTRACTED NETLIST
+# Flat, with the fingers of each device merged, so that the whole pump
+# simulates in minutes rather than hours.
+flatten pump_flat
+load pump_flat
+cd build/layout
+extract all
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice merge aggressive
+ext2spice -o pump_flat.spice
+
+# WELL JUNCTIONS
+# Magic gives each p-well a linear 0.125 fF/um2 to the deep n-well, about a
+# third of the kit junction. That capacitor is set to the kit junction's value
+# (typical corner) at the well's mean reverse bias in regulation. The kit
+# diode itself cannot stay here, since this netlist must match the schematic.
+proc junction {area perimeter reverse} {
+    expr {0.3824 * $area / pow(1.0 + $reverse / 0.58758, 0.33982) +
+          0.3743 * $perimeter / pow(1.0 + $reverse / 0.5348, 0.23357)}
+}
+set well_width [expr {$island_right - $island_left}]
+set well_area [expr {$well_width * 2.0 * $island_half}]
+set well_perimeter [expr {2.0 * ($well_width + 2.0 * $island_half)}]
+
+set file [open pump_flat.spice]
+set lines [split [read $file] \n]
+close $file
+set file [open pump_array.spice w]
+foreach line $lines {
+    regsub {^\.subckt pump_flat } $line {.subckt pump_array } line
+    if {[regexp {^(C\S+) (\S+) (\S+) } $line -> name first second]} {
+        foreach {well other} [list $first $second $second $first] {
+            if {$other eq "vout" && [regexp {^w[ab]\[(\d+)\]$} $well -> i]} {
+                set reverse [expr {(1.25 - 0.55) * (1.0 - double($i) / $diodes)}]
+                set line [format "%s %s %s %.2ff" $name $first $second [junction $well_area $well_perimeter $reverse]]
+            }
+        }
+    }
+    puts $file $line
+}
+close $file
+file delete pump_flat.spice pump_flat.ext
+quit -noprompt
