@@ -47,7 +47,7 @@ blocks: netlist layout
 	done
 
 # Each crossing corner with its own supply, since rows that name 0.55 V would
-# otherwise hold the block benches there.
+# otherwise hold the block benches there. The stage bench has no supply.
 CROSSINGS := ss_hot_low:0.55 ss_hot_high:0.65 ff_cold_low:0.55 ff_cold_high:0.65 \
   ff_hot_low:0.55 ss_cold_high:0.65 ss_cold_passives_high:0.55 ff_hot_passives_low:0.65
 crossings: netlist layout
@@ -55,8 +55,11 @@ crossings: netlist layout
 	@status=0; for pair in $(CROSSINGS); do \
 	  corner=$${pair%%:*}; supply=$${pair##*:}; \
 	  echo "== $$corner at $$supply V"; \
-	  signoff sim benches/crossings.toml $(BLOCKS) --corner $$corner --samples 0 --at vdd=$$supply \
-	    -j $(JOBS) --out build/crossings/$$corner >build/crossings/$$corner.txt 2>&1 || status=1; \
+	  { signoff sim benches/crossings.toml stage --corner $$corner --samples 0 \
+	      -j $(JOBS) --out build/crossings/$$corner/stage || status=1; \
+	    signoff sim benches/crossings.toml $(filter-out stage,$(BLOCKS)) --corner $$corner --samples 0 \
+	      --at vdd=$$supply -j $(JOBS) --out build/crossings/$$corner || status=1; \
+	  } >build/crossings/$$corner.txt 2>&1; \
 	  cat build/crossings/$$corner.txt; \
 	done; exit $$status
 

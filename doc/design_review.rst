@@ -76,7 +76,7 @@ an open item is listed in ``signoff/pending``.
      - serious
      - The output is preset 2 mV below vref with the stages on their ladder. The swapped-input fault
        is aimed at ``function_typ``.
-     - Fault ``comparator_inputs_swapped``; rows ``overshoot_peak`` and ``overshoot_restarts`` (600
+     - Fault ``comparator_inputs_swapped``; rows ``overshoot_peak`` and ``overshoot_restarts`` (900
        unloaded cycles at ff_hot, judged after the first restart, at least three restarts).
    * - R9
      - With only vout preset the stage ladder is 35 pC short and the output at cycle 50 is still

@@ -83,6 +83,19 @@ The first cut's 100 cycles at ss_cold started with a refill. Fix: the regulation
 vout at its preset through a switch for 20 cycles while the loop runs, and counts from the switch's
 opening, so the ladder is in step with the phases at every corner.
 
+**Time step of the whole-IP runs.**
+Low-range runs at a 2 ns maximum step took 7.5 minutes. Fix: the regulation bench steps at most a
+five-hundredth of the period (20 ns in low range). Compared once at tt, low range, 0.55 V and
+0.15 uA (``signoff sim`` of ``regulate``): 2 ns gave a worst output of 1.2264 V and a mean of
+1.2607 V in 21.9 minutes, and period/500 gave 1.2239 V and 1.2736 V in about 80 s. The coarse step
+reads the worst output 2.5 mV low, which errs on the safe side of the 1.2 V row.
+
+**Too few restarts in the unloaded run.**
+Symptom: ``overshoot_restarts`` read 2 in 600 cycles at ff_hot (``signoff run``). Cause: unloaded,
+only the comparator's 42 nA draws the 100 pF down, so the output takes about 200 us to fall from
+its 1.32 V peak back to vref. Fix: the run is 900 cycles long, which holds three restarts after the
+first.
+
 Pump array layout
 -----------------
 
