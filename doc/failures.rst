@@ -267,3 +267,53 @@ Symptom: 0.51 to 0.95 us to stop and 0.79 to 1.12 us to release in high range, a
 (``cmp_delay``). Cause: a 25 mV overdrive splits the 32.5 nA tail only about 65/35, and the mirror node
 sized for offset has a time constant of about 100 ns. Fix: none yet; the rows are open in
 ``signoff/pending``.
+
+**Third design round.**
+Eight variants were run on a scratch copy of the comparator with ``signoff sim signoff/pump.toml
+cmp_ramp cmp_delay cmp_trip --corner C --samples 0 --at high_range=R -j 3``, at tt in high range
+unless named. Each figure pair is stop/release, on the ramp bench and then on the step bench. The
+clamps of this round draw no current of their own from vout. The run clamp is an lvt PMOS from the
+5T output into the tail node, with its gate set by a replica of the stage-2 PMOS and of the clamp in
+series. The stop clamp is a PMOS diode from the stage-2 output back to the 5T output, so the output
+settles at the stage-2 trip.
+
+- Both clamps with the first-cut inverters, replica at 3.1 nA: 0.58/1.21 and 0.41/0.72 us. The run
+  clamp left the output about 25 mV above the trip at the crossing, and on release the 10 nA
+  stage-2 sink had to pull its output 0.5 V down to the second inverter's trip.
+- A stronger run clamp (L = 0.7 um) and narrower stop-gate inputs, with a labelling slip that left
+  the second inverter unstarved at L = 0.5 um: 0.39/1.42 and 0.37/0.78 us. The clamp now engaged
+  at the trip level and took the release current.
+- The run clamp switched off while stopped, by an NMOS into the tail, and the second inverter
+  starved at 20 nA: 0.52/0.89 and 0.48/0.52 us, ss_cold 0.89/1.08 us, ff_hot 0.02/1.38 us with
+  56 nA from vout while running. The switch did not turn on at ss_cold, and at ff_hot the clamp
+  (L = 0.7 um) held the output below the trip of its L = 1 um replica, so the second inverter
+  conducted. The starved second inverter also slowed the stop edge.
+- Stage-2 sink straight on its output at 7.5 nA, run clamp at L = 0.35 um, replica at 1.85 nA: stop
+  0.71 us before the crossing, release 1.34 us, and 0.14/1.02 us on the step. The clamp sat below
+  the trip, and the sink's drains and an L = 2 um second-inverter gate loaded the stage-2 output.
+- Clamp and replica of one geometry (three copies against two), stage-2 sink restored, stop clamp
+  W/L = 1/0.5: 0.45/0.90 and 0.43/0.52 us, ss_cold 0.99/1.04 us, low range 1.85/3.18 us. At ff_hot
+  stop rose at 0.88 V with 98 nA from vout, since the stop-clamp diode leaked into the stage-2
+  output at zero V_SG.
+- Stop clamp at 0.42/1 and the second inverter a replica of stage 2 starved at 40 nA: 0.53/0.90 and
+  0.45/0.54 us, ss_cold 0.99/1.09 us, ff_hot 0.39/0.96 us, low range 2.16/2.98 us. The NMOS switch
+  still failed at ss_cold. At ff_hot 53.9 nA came from vout while stopped (an operating point at
+  1.32 V puts 10.4 nA in stage 2, 3.9 nA in the replica and 2.9 nA in the second inverter), and in
+  low range at ff_hot stop came 4.0 us early.
+- The switch as a PMOS from the output gated by stop, two clamp copies, stage-2 sink 7.5 and 2.5 nA
+  by range: in high range 0.63 to 0.94 us to stop and 1.06 to 1.27 us to release over the corners
+  (step 0.55 to 0.66 and 0.68 to 0.86 us), at most 48.8 nA from vout. In low range 3.24 to 3.55 and
+  4.15 to 4.28 us at tt and ss_cold, while at ff_hot the trip fell to 1.231 V.
+- The first cut with the output node made smaller, a 1/16 pair of the same 16 um2 and the starved
+  inverter's NMOS at L = 0.15 um: 0.98/1.49 and 0.59/1.00 us. The pair's drain and the next gates
+  are a small part of that node, and the weaker pair lowers the tail, which widens the release
+  swing.
+
+Cause: once the clamps hold the 5T output within tens of mV of the trip, the delay moves to the
+stage-2 output. That node swings about 0.5 V on about 6 fF and is pulled down by a 7.5 to 10 nA
+sink, so release stays near 0.9 us at tt, and a larger sink would flow in the stop state, where
+the 50 nA row has no room left at ff_hot. The clamp follows the trip only when it and its replica
+are identical devices, and the trip of a 0.42 um lvt PMOS moves from about 0.7 V at ss_cold to
+1.1 V at ff_hot, the whole range over which the pair and the mirror stay saturated. Fix: none of
+these held every row, and the first-cut comparator stays. ``cmp_offset`` and the regulation bench
+were not run, since no variant held the comparator rows at tt.
