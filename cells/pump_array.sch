@@ -10,7 +10,7 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=phi1}
 C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=phi2}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=vout}
 T {CHAIN A} -20 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m1a[9:0] L=0.5 W=670 nf=134 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m1a[9:0] L=0.5 W=740 nf=148 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=na[9:1],vin}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l2 lab=na[9:1],vin}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=vout,na[9:1]}
@@ -25,21 +25,25 @@ C {devices/lab_pin.sym} 180 150 0 0 {name=l9 lab=vout,na[9:1]}
 C {devices/lab_pin.sym} 220 120 2 0 {name=l10 lab=wa[9:0]}
 C {devices/lab_pin.sym} 220 180 2 0 {name=l11 lab=na[9:1],vin}
 C {devices/lab_pin.sym} 220 150 2 0 {name=l12 lab=wa[9:0]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 0 0 0 {name=ca[9:1] model=cap_mim_m3_1 W=28.6 L=28.6 MF=12 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 0 0 0 {name=ca[9:1] model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 350 -30 2 0 {name=l13 lab=na[9:1]}
 C {devices/lab_pin.sym} 350 30 2 0 {name=l14 lab=phi1,phi2,phi1,phi2,phi1,phi2,phi1,phi2,phi1}
-T {diodes: W=670u in 5 um fingers from the sizing flow, 
+C {sky130_fd_pr/cap_mim_m3_2.sym} 500 0 0 0 {name=ca2[9:1] model=cap_mim_m3_2 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -30 2 0 {name=l37 lab=phi1,phi2,phi1,phi2,phi1,phi2,phi1,phi2,phi1}
+C {devices/lab_pin.sym} 500 30 2 0 {name=l38 lab=na[9:1]}
+T {diodes: W=740u in 5 um fingers from the sizing flow, 
 L=0.5u for the most current per um at ss, 0 C} -20 50 0 0 0.2 0.2 {}
 T {well switches, minimum size since each carries 
 only its well's charge: m3 ties the well to the cathode 
 while the anode leads, m4 to the anode while the cathode leads} -20 210 0 0 0.2 0.2 {}
-T {N = 9 stages, 12 units of 28.6 x 28.6 um a capacitor 
-(19.6 pF in each chain, 39.3 pF a stage) from the sizing flow} 400 -60 0 0 0.2 0.2 {}
+T {N = 9 stages, 6 units of 30 x 30 um a capacitor, each a MIM2 
+on a MIM1 with the stage node as the shared middle plate 
+(21.6 pF in each chain, 43.2 pF a stage) from the sizing flow} 400 -100 0 0 0.2 0.2 {}
 T {every diode and its switches in a p-well of their own (wa, wb) 
 inside one deep n-well tied to vout; the well junctions are not 
 devices here, the extracted array carries them as capacitance} 400 120 0 0 0.2 0.2 {}
 T {CHAIN B} -20 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=m1b[9:0] L=0.5 W=670 nf=134 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=m1b[9:0] L=0.5 W=740 nf=148 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l15 lab=nb[9:1],vin}
 C {devices/lab_pin.sym} 20 370 2 0 {name=l16 lab=nb[9:1],vin}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l17 lab=vout,nb[9:1]}
@@ -54,9 +58,12 @@ C {devices/lab_pin.sym} 180 550 0 0 {name=l23 lab=vout,nb[9:1]}
 C {devices/lab_pin.sym} 220 520 2 0 {name=l24 lab=wb[9:0]}
 C {devices/lab_pin.sym} 220 580 2 0 {name=l25 lab=nb[9:1],vin}
 C {devices/lab_pin.sym} 220 550 2 0 {name=l26 lab=wb[9:0]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 400 0 0 {name=cb[9:1] model=cap_mim_m3_1 W=28.6 L=28.6 MF=12 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 400 0 0 {name=cb[9:1] model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 350 370 2 0 {name=l27 lab=nb[9:1]}
 C {devices/lab_pin.sym} 350 430 2 0 {name=l28 lab=phi2,phi1,phi2,phi1,phi2,phi1,phi2,phi1,phi2}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 500 400 0 0 {name=cb2[9:1] model=cap_mim_m3_2 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 500 370 2 0 {name=l39 lab=phi2,phi1,phi2,phi1,phi2,phi1,phi2,phi1,phi2}
+C {devices/lab_pin.sym} 500 430 2 0 {name=l40 lab=nb[9:1]}
 T {DECOUPLING} -20 800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=M1 L=20 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l29 lab=vin}

@@ -119,9 +119,30 @@ Symptom: 1.32 uA at ss_cold on the array bench with a 70 ns RC edge (1.8 kohm), 
 the driver bench. Fix: a ramp with the driver's edge behind its settled output resistance.
 
 **Array over the area budget.**
-Symptom: the drawn array alone is 0.334 mm2 against 0.25 mm2 for the IP. Cause: the MIM units and
-their spacing take about 0.21 mm2 after the 20 % rise in stage capacitance, and the wells, rings
-and phase tracks the rest. Fix: none yet; row ``array_area`` is open.
+Symptom: the drawn array alone was 0.334 mm2 against 0.25 mm2 for the IP, and the held-output pump
+current at ss_cold was 2.44 uA in high range against 2.5 uA. Cause: with one MIM layer the units and
+their spacing took about 0.21 mm2, and the flow still carried a provisional transfer fraction of
+0.87 where the bench measures 0.817, so it asked for too little pump. Fix: a cap_mim_m3_2 unit is
+stacked on every cap_mim_m3_1 unit. The stage node is the shared metal4 plate, shielded by the
+phase on the metal3 and metal5 plates. The flow now takes 0.817 and 4 fF/um2 and asks for 44.1 pF
+a stage and 1482 um of diode. We draw six 30 um units a chain (43.2 pF a stage) and 740 um of
+diode a chain. Units of 28.6 um would need seven a chain, which three columns cannot hold, and
+nine of them are estimated at about 0.30 mm2. The array is now 247,192 um2 (``signoff run
+signoff/pump_array.toml -j 3``), and the held-output bench reads 2.65 uA in high range and
+0.742 uA in low range at ss_cold (``signoff sim`` of ``pump_current``).
+
+**MIM2 over a MIM1 contact.**
+Symptom: with both units centred on one another, the metal4 of the MIM1 bottom-plate contact lies
+1.16 um from the MIM2 plate, under the 1.34 um of cap2m.11. Moving the MIM2 plate away from it far
+enough lets the MIM1 plate contact cross the MIM2 plate's edge, which only Magic's full rules report
+(cap2m.8, seen on a scratch cell with a 1 um shift). Fix: the MIM2 unit is mirrored, so that its own
+contact lies on the other side, and moved 0.2 um west. ccov +98 on the MIM1 unit pulls its plate
+contact 0.59 um inside the MIM2 plate. Magic's full rules find no error in the array.
+
+**Even finger count in a diode row.**
+Symptom: met1.2 errors at the right end of every diode once the flow asked for 740 um a chain.
+Cause: 74 fingers a row end on an anode strip, 0.05 um from the end of the middle gate line, where
+67 fingers ended on a cathode. Fix: the middle gate line reaches the last anode strip.
 
 Clock source
 ------------

@@ -1,7 +1,7 @@
 # SIZES FROM THE SIZING FLOW
 source build/sizing/pump_size.tcl
-set unit_side 28.6
-set unit_pf [expr {$unit_side * $unit_side * 2.0e-3}]
+set unit_side 30.0                ;# the generator's largest unit, least spacing per pF
+set unit_pf [expr {$unit_side * $unit_side * $mim_density_ff_um2 * 1e-3}]
 set units [expr {round($stage_cap_pf / 2.0 / $unit_pf)}]
 set fingers [expr {round($diode_width_um / 2.0 / 5.0)}]
 set diodes [expr {$stages + 1}]
@@ -74,7 +74,10 @@ set ring_y 6.415
 set switch_x [expr {$ring_x + 0.6 + 0.875}]
 set a_x [expr {-$ring_x - 2.18}]
 set k_x [expr {$switch_x + 1.7}]
-set gate_x [expr {$half_span - 0.165}]
+# With an even finger count a row ends on an anode strip, which the middle
+# gate line must reach.
+set last_anode [expr {-$half_span + 2 * ($row_fingers / 2) * $pitch}]
+set gate_x [expr {max($half_span - 0.165, $last_anode + 0.115)}]
 
 place $diode 0 0
 place $switch $switch_x 3.0
@@ -125,21 +128,71 @@ set island_right [expr {$switch_x + 1.275}]
 set island_half [expr {$ring_y + 0.4}]
 
 # STAGE CAPACITOR
-# Units joined on metal3 (bottom plate) and on a metal4 bar along the lower
-# edge (top plate), which faces the diodes.
+# Each unit is a cap_mim_m3_2 stacked on a cap_mim_m3_1. The stage node is the
+# shielded middle plate on metal4 (MIM1 top, MIM2 bottom), joined on a metal4
+# bar along the lower edge, which faces the diodes. The phase is the metal3
+# bottom plate and the metal5 top plate, joined on a metal3 to metal5 bar
+# along the upper edge.
 cellname create stage_cap
 load stage_cap
-set cap [generate sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side nx 3 ny $cap_rows]
-place $cap 0 0
-set cap_half_w 46.89
-set cap_half_h [expr {$cap_rows * 30.2 / 2.0}]
-rect m3 -$cap_half_w [expr {-$cap_half_h + 0.6}] $cap_half_w [expr {$cap_half_h - 0.6}]
-foreach column {-31.66 0.0 31.66} {
-    rect m4 [expr {$column - 0.99}] [expr {-$cap_half_h - 1.2}] [expr {$column - 0.47}] -$cap_half_h
+set lower [generate sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side ccov +98]
+set upper [generate sky130_fd_pr__cap_mim_m3_2 w $unit_side l $unit_side]
+
+# The MIM2 unit is mirrored, so that its bottom-plate contact lies west of the
+# plates and the MIM1 contact east, and moved 0.2 um west to keep the MIM1
+# contact's metal4 1.34 um off the MIM2 plate (cap2m.11). ccov +98 pulls the
+# MIM1 contact back from the east edge, so that it stays inside the MIM2
+# plate (cap2m.8).
+set upper_shift 0.2
+set unit_pitch 35.35               ;# MIM2 contact 0.42 um from the next MIM1 contact on metal4
+set row_pitch [expr {$unit_side + 1.6}]
+set half [expr {$unit_side / 2.0}]
+set cap_half_h [expr {$cap_rows * $row_pitch / 2.0}]
+set columns [list -$unit_pitch 0.0 $unit_pitch]
+set bottom_row [expr {-$cap_half_h + $row_pitch / 2.0}]
+set top_row [expr {$cap_half_h - $row_pitch / 2.0}]
+
+# plate centres sit 0.73 and 1.345 um west of the generated cells' origins
+foreach x $columns {
+    for {set row 0} {$row < $cap_rows} {incr row} {
+        set y [expr {$bottom_row + $row * $row_pitch}]
+        place $lower [expr {$x + 0.73}] $y
+        place $upper [expr {$x - $upper_shift - 1.345}] $y h
+    }
 }
-set bar_top [expr {-$cap_half_h - 1.2}]
+
+set west_edge [expr {-$unit_pitch - $half - 0.2}]
+set east_edge [expr {$unit_pitch + $half + 1.66}]
+set bar_top [expr {-$cap_half_h - 0.4}]
 set bar_bottom [expr {$bar_top - 2.0}]
-rect m4 [expr {-$cap_half_w + 0.4}] $bar_bottom [expr {$cap_half_w - 0.4}] $bar_top
+set phase_bottom [expr {$cap_half_h + 1.4}]
+set phase_top [expr {$phase_bottom + 2.0}]
+
+# stage node: middle plates, MIM2 contacts and the lower bar
+# The MIM2 contact's metal4 reaches 3.09 um past its plate, and its metal5 pad
+# lies 1.6 to 3.2 um past it. The pads of a column are joined, since they sit
+# closer than the metal5 spacing.
+foreach x $columns {
+    set plate [expr {$x - $upper_shift}]
+    rect m4 [expr {$plate - $half - 3.09}] $bar_top [expr {$plate + $half + 0.4}] [expr {$cap_half_h - 0.4}]
+    rect m5 [expr {$plate - $half - 3.2}] [expr {$bottom_row - $half - 0.405}] \
+        [expr {$plate - $half - 1.6}] [expr {$top_row + $half + 0.405}]
+}
+rect m4 [expr {-$unit_pitch - $upper_shift - $half - 3.09}] $bar_bottom \
+    [expr {$unit_pitch - $upper_shift + $half + 0.4}] $bar_top
+
+# phase: bottom plates, top plates and the upper bar
+rect m3 $west_edge [expr {-$cap_half_h + 0.6}] $east_edge $phase_top
+foreach x $columns {
+    set plate [expr {$x - $upper_shift}]
+    rect m5 [expr {$plate - $half + 2.0}] [expr {$bottom_row - $half + 1.0}] [expr {$plate + $half - 2.0}] $phase_top
+}
+set phase_west [expr {-$unit_pitch - $upper_shift - $half + 2.0}]
+set phase_east [expr {$unit_pitch - $upper_shift + $half - 2.0}]
+rect m4 $west_edge $phase_bottom $east_edge $phase_top
+rect m5 $phase_west $phase_bottom $phase_east $phase_top
+rect via3 [expr {$west_edge + 0.2}] [expr {$phase_bottom + 0.2}] [expr {$east_edge - 0.2}] [expr {$phase_top - 0.2}]
+rect via4 [expr {$phase_west + 0.4}] [expr {$phase_bottom + 0.4}] [expr {$phase_east - 0.4}] [expr {$phase_top - 0.4}]
 
 proc tag {name layer x y {half 0.5}} {
     box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
@@ -150,11 +203,10 @@ proc tag {name layer x y {half 0.5}} {
 cellname create pump_array
 load pump_array
 
-set cap_pitch 96.0
+set cap_pitch 106.2                ;# neighbouring capacitors 0.57 um apart on metal4
 set diode_row 8.0
 set cap_row [expr {-$bar_bottom + 21.4}]
-set plate_edge [expr {$cap_half_h - 0.6}]
-set inner_track [expr {$cap_row + $cap_half_h + 2.6}]
+set inner_track [expr {$cap_row + $phase_top + 1.0}]
 set outer_track [expr {$inner_track + 7.0}]
 set first_diode [expr {-$cap_pitch / 2.0 - 0.5}]
 set last_diode [expr {$first_diode + $stages * $cap_pitch}]
@@ -206,13 +258,14 @@ foreach layer {nsc mcon} {
 rect via1 [expr {$ring_right - 0.13}] -0.8 [expr {$ring_right + 0.13}] 0.8
 
 # STAGE NODES
-# Node i joins the cathode of diode i-1, the anode of diode i and the top
+# Node i joins the cathode of diode i-1, the anode of diode i and the middle
 # plate of capacitor i, which sits right above the gap between the two.
 for {set i 0} {$i < $stages} {incr i} {
     set x [expr {$i * $cap_pitch}]
     foreach side {1 -1} {
         set y [expr {$side * $diode_row}]
-        rect m2 [expr {$x - 18.7}] [expr {$y - 1.0}] [expr {$x + 18.7}] [expr {$y + 1.0}]
+        rect m2 [expr {$x - $cap_pitch / 2.0 - 1.0 + $k_x}] [expr {$y - 1.0}] \
+            [expr {$x + $cap_pitch / 2.0 + $a_x}] [expr {$y + 1.0}]
         stack24 $x $y 1.0
         tag [expr {$side > 0 ? "na" : "nb"}]\[[expr {$i + 1}]\] m2 [expr {$x - 10.0}] $y
         set bar [expr {$side * ($cap_row + $bar_top)}]
@@ -228,7 +281,7 @@ for {set i 0} {$i < $stages} {incr i} {
     set x [expr {$i * $cap_pitch}]
     place stage_cap $x $cap_row
     place stage_cap $x -$cap_row v
-    set base [expr {$cap_row + $plate_edge}]
+    set base [expr {$cap_row + $phase_bottom}]
     if {$i % 2 == 0} {
         rect m3 [expr {$x - 3.0}] $base [expr {$x + 3.0}] [expr {$outer_track + 5.0}]
         rect m3 [expr {$x - 3.0}] [expr {-$outer_track - 5.0}] [expr {$x + 3.0}] -$base

@@ -213,6 +213,7 @@ def size(p):
         "startup_scale": startup_scale,
         "c_stage_pf": c * 1e12,
         "mim_area_um2": c / p["capacitor.density"],
+        "mim_density_ff_um2": p["capacitor.density"] * 1e15,
         "width_um": width,
         "rise_first_us": rise_first * 1e6,
         "rise_us": rise * 1e6,
@@ -222,13 +223,14 @@ def size(p):
 
 
 def write_tcl(result, path):
-    """Stage count, stage capacitance and diode width for the layout script."""
+    """Stage count, stage capacitance, diode width and MIM density for the layout script."""
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("# Written by model/sizing.py\n"
                     f"set stages {result['n_opt']}\n"
                     f"set stage_cap_pf {result['c_stage_pf']:.4f}\n"
-                    f"set diode_width_um {result['width_um']:.2f}\n")
+                    f"set diode_width_um {result['width_um']:.2f}\n"
+                    f"set mim_density_ff_um2 {result['mim_density_ff_um2']:.4f}\n")
 
 
 def main(argv):

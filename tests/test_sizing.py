@@ -164,7 +164,33 @@ def test_command_line_fails_on_missing_file(tmp_path):
 
 def test_product_inputs_give_the_drawn_pump():
     result = sizing.size(sizing.load(ROOT / "model" / "sizing.toml"))
-    # drawn as 12 MIM units of 28.6 um in each chain and 670 um of diode a chain
+    # drawn as 6 stacked MIM units of 30 um in each chain and 740 um of diode a chain
     assert result["n_opt"] == 9
-    assert result["c_stage_pf"] == pytest.approx(2 * 12 * 28.6 ** 2 * 2e-3, rel=0.03)
-    assert result["width_um"] == pytest.approx(2 * 670, rel=0.01)
+    assert result["c_stage_pf"] == pytest.approx(2 * 6 * 30 ** 2 * 4e-3, rel=0.03)
+    assert result["width_um"] == pytest.approx(2 * 740, rel=0.01)
+
+
+# STACKED MIM
+def test_stacked_density_halves_the_area():
+    stacked = sizing.load(ROOT / "model" / "sizing.toml")
+    single = dict(stacked, **{"capacitor.density": stacked["capacitor.density"] / 2})
+    two, one = sizing.size(stacked), sizing.size(single)
+    assert two["c_stage_pf"] == one["c_stage_pf"]
+    assert two["mim_area_um2"] == pytest.approx(one["mim_area_um2"] / 2, rel=1e-12)
+
+
+def test_layout_sizes_fit_the_floorplan(tmp_path):
+    # The layout script takes the unit count from the density in this file,
+    # in three columns of 30 um units, and draws each diode in two rows.
+    path = tmp_path / "pump_size.tcl"
+    sizing.write_tcl(sizing.size(sizing.load(ROOT / "model" / "sizing.toml")), path)
+    sizes = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("set "):
+            _, name, value = line.split()
+            sizes[name] = float(value)
+    assert sizes["mim_density_ff_um2"] == pytest.approx(4.0)
+    units = round(sizes["stage_cap_pf"] / 2 / (30 ** 2 * sizes["mim_density_ff_um2"] * 1e-3))
+    fingers = round(sizes["diode_width_um"] / 2 / 5)
+    assert units == 6 and units % 3 == 0
+    assert fingers == 148 and fingers % 2 == 0

@@ -1,6 +1,6 @@
 pump stage device: forward fit, reverse-phase junction current, top-plate load
-.param width=670 c_chain=19.6p
-.csparam width=670 c_chain=19.6p
+.param width=740 c_chain=21.6p
+.csparam width=740 c_chain=21.6p
 
 * FORWARD, WELL SWITCHED TO THE CATHODE
 va1 a1 0 0.25

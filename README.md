@@ -103,9 +103,10 @@ reservoir the IP needs.
 
 ## Design
 
-- **Pump.** Nine stages of 32.8 pF (16.4 pF in each chain, ten 28.6 um MIM units) and 550 um of
-  diode a chain, from the reverse-leakage-aware sizing flow in `model/sizing.py` (inputs in
-  `model/sizing.toml`, device figures from the stage bench at ss_cold). Two cross-coupled minimum
+- **Pump.** Nine stages of 43.2 pF (21.6 pF in each chain, six 30 um units, each a cap_mim_m3_2
+  stacked on a cap_mim_m3_1) and 740 um of diode a chain, from the reverse-leakage-aware sizing
+  flow in `model/sizing.py` (inputs in `model/sizing.toml`, device figures from the stage bench at
+  ss_cold). Two cross-coupled minimum
   devices keep each p-well at its diode's source in both half-cycles.
 - **Clock.** A five-stage current-starved ring with a NAND gating stage and a stop latch clocked by
   the ring, switched between ranges by repeated mirror legs (one fixed and eleven switched). The
