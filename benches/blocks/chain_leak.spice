@@ -3,8 +3,8 @@ Stopped clock chain in its frozen phase state: driver leakage and idle current f
 .param t_stop=45u
 .param tend=120u
 
-* Each plate is loaded with 180 pF, a stand-in for the pump array's phase line
-* (9 plates of 19.6 pF and the bottom-plate estimate). The plates hold no DC
+* Each plate is loaded with 200 pF, a stand-in for the pump array's phase line
+* (9 plates of 21.6 pF and the bottom-plate estimate). The plates hold no DC
 * path, so the drivers' current is their leakage alone.
 
 * SUPPLIES
@@ -39,8 +39,8 @@ xring_hi vin_hi 0 bias_hi range_hi stop_hi clk_hi vbn_hi ring_osc
 xphase_hi vin_hi 0 clk_hi vbn_hi a1_hi a2_hi nonoverlap
 xdrive1_hi vdrv_hi 0 a1_hi phi1_hi clk_driver
 xdrive2_hi vdrv_hi 0 a2_hi phi2_hi clk_driver
-cphi1_hi phi1_hi 0 180p
-cphi2_hi phi2_hi 0 180p
+cphi1_hi phi1_hi 0 200p
+cphi2_hi phi2_hi 0 200p
 
 * LOW RANGE CHAIN
 ibias_lo vin_lo bias_lo {ibias}
@@ -48,8 +48,8 @@ xring_lo vin_lo 0 bias_lo range_lo stop_lo clk_lo vbn_lo ring_osc
 xphase_lo vin_lo 0 clk_lo vbn_lo a1_lo a2_lo nonoverlap
 xdrive1_lo vdrv_lo 0 a1_lo phi1_lo clk_driver
 xdrive2_lo vdrv_lo 0 a2_lo phi2_lo clk_driver
-cphi1_lo phi1_lo 0 180p
-cphi2_lo phi2_lo 0 180p
+cphi1_lo phi1_lo 0 200p
+cphi2_lo phi2_lo 0 200p
 
 .csparam tend={tend}
 .save i(vchain_hi) i(vdrv_hi) i(vchain_lo) i(vdrv_lo) v(phi1_hi) v(phi2_hi) v(phi1_lo) v(phi2_lo) v(vdrv_hi)
