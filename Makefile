@@ -58,7 +58,7 @@ crossings: netlist layout
 	  { signoff sim benches/crossings.toml stage --corner $$corner --samples 0 \
 	      -j $(JOBS) --out build/crossings/$$corner/stage || status=1; \
 	    signoff sim benches/crossings.toml $(filter-out stage,$(BLOCKS)) --corner $$corner --samples 0 \
-	      --at vdd=$$supply -j $(JOBS) --out build/crossings/$$corner || status=1; \
+	      --at vdd=$$supply -j $(JOBS) --out build/crossings/$$corner/blocks || status=1; \
 	  } >build/crossings/$$corner.txt 2>&1; \
 	  cat build/crossings/$$corner.txt; \
 	done; exit $$status

@@ -183,8 +183,9 @@ an open item is listed in ``signoff/pending``.
        103 us.
      - serious
      - A floor of 2.5 uA at 1.2 V with the real clock chain at every corner. The sizing flow takes the
-       chain's measured transfer fraction at ss_cold, which raised the stage capacitance from 32.8 to
-       39.3 pF. Start-up is budgeted at 85 us on the bench.
+       chain's measured transfer fraction at ss_cold (0.817), which raised the stage capacitance from
+       32.8 to 43.2 pF, held within the area budget by stacked MIM units. Start-up is budgeted at
+       85 us on the bench.
      - Rows ``pump_current_hi``, ``pump_current_lo``, ``hi_startup`` and ``startup_margin``; tests
        ``test_transfer_fraction_scales_the_rise`` and ``test_transfer_fraction_raises_the_pump``.
    * - R23
@@ -199,8 +200,9 @@ an open item is listed in ``signoff/pending``.
        smaller mirror for speed would push the ripple's low side under 1.22 V. The delay comes from
        the output's swing to a rail.
      - serious
-     - The mirror keeps its area. The 5T output is clamped near its balanced level and the next stage
-       trips there with at least 20 nA, within the comparator's current budget from vout.
+     - The mirror keeps its area. Clamping the 5T output near its balanced level was tried in three
+       design rounds (``doc/failures.rst``), and none held every comparator row, so the first-cut
+       comparator stays and the delay, offset and margin rows are open in ``signoff/pending``.
      - Rows ``cmp_offset``, ``cmp_ramp_*``, ``cmp_current_*`` and ``hi_load_vout_mismatch``.
    * - R25
      - A low-range regulation run at a 2 ns maximum step took 455 to 474 s.
@@ -208,3 +210,7 @@ an open item is listed in ``signoff/pending``.
      - Every whole-IP run takes its maximum step as a five-hundredth of the period. The difference
        against 2 ns was measured once and is recorded in the failure notes.
      - The recorded comparison; CI time.
+
+The stacked MIM units of the pump array (a cap_mim_m3_2 on every cap_mim_m3_1 unit) came after the
+second review, to hold the array within the area budget with the larger stage capacitance of R22.
+That change has not been through a review.

@@ -4,8 +4,9 @@ A regulated two-range Dickson charge pump in SKY130. It lifts a 0.55 to 0.65 V p
 thermoelectric input to a 1.25 V always-on rail and sources up to 1.5 uA, from 0 to 70 C, with no trim.
 The range pin selects a trickle mode (100 kHz clock, 0.15 uA) or a high-current mode (1 MHz clock,
 1.5 uA). The clock chain runs from the input and the comparator from the output. The pump is two
-interleaved chains of nine diode-connected nfet_01v8_lvt stages on cap_mim_m3_1, each diode in its own
-p-well with the well switched to its source, all inside one deep n-well tied to the output.
+interleaved chains of nine diode-connected nfet_01v8_lvt stages on cap_mim_m3_1, with a cap_mim_m3_2
+stacked on every unit, each diode in its own p-well with the well switched to its source, all inside
+one deep n-well tied to the output.
 
 ```
  ibias_osc  range                                           vref  ibias_cmp  range
@@ -23,67 +24,78 @@ p-well with the well switched to its source, all inside one deep n-well tied to 
 
 ## Results
 
-Figures below come from `signoff run signoff/pump.toml` (the run that CI makes), on schematics with
-estimated wire loads; nothing is drawn yet. A figure marked *open* misses its limit and is listed in
-`signoff/pending`.
+Figures below come from `signoff run signoff/pump.toml` and `signoff run signoff/pump_array.toml`
+on the final tree (the runs that CI makes). The clock chain and the comparator are simulated as
+schematics with estimated wire loads, and the pump array from its drawn layout (Magic extraction,
+capacitance only). A figure marked *open* misses its limit and is listed in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ: mean output, high range, 1.5 uA | 1.2 to 1.4 V | 1.283 V | tt | met |
-| function: the same at every corner | 1.2 to 1.4 V | 1.160 V | ss_cold | open |
-| hi_load_vout: worst output, high range, 0.55 V, 1.5 uA | at least 1.2 V | 1.138 V (1.214 V at tt, 1.210 V at ff_hot) | ss_cold | open |
-| lo_load_vout: worst output, low range, 0.55 V, 0.15 uA | at least 1.2 V | 1.216 V | ff_hot | met |
-| hi_noload_vmax: worst output, high range, 0.65 V, unloaded | at most 1.4 V | 1.352 V | ff_hot | met |
-| hi_efficiency: high range, 0.55 V, 1.5 uA | at least 15 % | 16.4 % on the schematic | tt | met on the schematic, the extracted array is open |
-| lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.369 uA | tt | met |
-| hi_startup: to 1.1 V from a discharged output | at most 100 us | never within the 150 us run (36.8 us at tt, 20.5 us at ff_hot) | ss_cold | open |
-| hi_load_settled: the same row run for 400 cycles (project row) | at least 1.2 V | 1.195 V | ss_cold | open |
-| hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.212 V | tt | met |
+| function_typ: mean output, high range, 1.5 uA | 1.2 to 1.4 V | 1.275 V | tt | met |
+| function: the same at every corner | 1.2 to 1.4 V | 1.248 V | ss_cold | met |
+| hi_load_vout: worst output, high range, 0.55 V, 1.5 uA | at least 1.2 V | 1.209 V | ss_cold | met |
+| lo_load_vout: worst output, low range, 0.55 V, 0.15 uA | at least 1.2 V | 1.214 V | ff_hot | met |
+| hi_noload_vmax: worst output, high range, 0.65 V, unloaded | at most 1.4 V | 1.312 V | tt | met |
+| hi_efficiency: high range, 0.55 V, 1.5 uA, extracted array | at least 15 % | 17.3 % | tt | met |
+| lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.286 uA | tt | met |
+| hi_startup: to 1.1 V from a discharged output | at most 100 us | 67.9 us | ss_cold | met |
+| hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.209 V | tt | met |
 | model_hi, model_lo: model against transistors | at most 10 % | not built | | open |
 | lo_045_vout (stretch): model at 0.45 V | at least 1.2 V | not built | | stretch |
 
-The project's own rows on the block benches, in the same run:
+The project's own rows, in the same runs:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| ring_freq_hi, ring_freq_lo, ring_ratio | 950 to 1250 kHz, 95 to 125 kHz, 9 to 11 | 1005 to 1134 kHz, 106 to 110 kHz, 9.48 to 10.66 | all | met |
-| dead_time_min, dead_time_max | 50 to 100 ns | 43.6 ns (ff_hot, low range), 180.6 ns (ss_cold, low range) | | open |
-| stop_edges: phase edges after the latch decides | at most 1 | 2 | ss_cold, ff_hot | open |
-| stop_runts, release_runts | 0 | 0 | ss_cold, ff_hot | met |
-| driver_ratio: output with the drivers against ideal edges | at least 97 % | 97.1 % | tt | met |
-| chain_leakage: stopped drivers | at most 0.1 uA | 0.041 uA | tt | met |
+| hi_load_margin, lo_load_margin: worst output at full load | at least 1.22 V | 1.209 V, 1.214 V | ss_cold, ff_hot | open |
+| hi_load_mismatch_cold: 5 samples | at least 1.2 V | 1.204 V | ss_cold | met |
+| loop_stop_hi, loop_release_hi: crossing of vref to the pump's turn | at most 1.0 us | 1.90 us, 1.76 us | ss_cold | open |
+| loop_stop_lo, loop_release_lo | at most 10 us | 2.19 us, 3.86 us | ss_cold, ff_hot | met |
+| startup_margin | at most 85 us | 67.9 us | ss_cold | met |
+| efficiency_margin, extracted array | at least 16 % | 17.3 % | tt | met |
+| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 2.06 mV | ss_cold | met |
+| overshoot_peak, overshoot_restarts: 900 unloaded cycles | at most 1.4 V, at least 3 | 1.328 V, 4 | ff_hot | met |
+| pump_current_hi, pump_current_lo: output held at 1.2 V, 0.55 V | at least 2.5 uA, 0.22 uA | 2.65 uA, 0.739 uA | ss_cold | met |
+| ring_freq_hi, ring_freq_lo, ring_ratio | 950 to 1250 kHz, 95 to 125 kHz, 9 to 11 | 1042 to 1169 kHz, 104.8 to 110.6 kHz, 9.42 to 10.72 | | met |
+| plate_gap, dead_time_max, phase_overlap: at the plates | at least 10 ns, at most 100 ns, 0 | 19.4 ns (ff_hot), 67.6 ns (ss_cold), 0 | | met |
+| stop_edges, stop_runts, release_runts | at most 1, 0, 0 | 1, 0, 0 | ss_cold | met |
+| driver_ratio, driver_ratio_cold: against ideal edges | at least 97 %, 90 % | 99.7 %, 93.0 % | tt, ss_cold | met |
+| driver_charge | at most 7.5 pC | 5.66 pC | tt | met |
+| chain_leakage: stopped drivers | at most 0.1 uA | 0.055 uA | tt | met |
 | cmp_trip_level, cmp_stop_low | 1.24 to 1.26 V, at most 0.2 V | 1.2474 V, 0.131 V | ff_hot | met |
 | cmp_current_hi, cmp_current_lo (both output states) | at most 50 nA, 20 nA | 48.3 nA, 18.9 nA | ff_hot | met |
-| cmp_delay_hi, cmp_release_hi | at most 0.3 us | 0.95 us (ss_cold), 1.12 us (ff_hot) | | open |
+| cmp_delay_hi, cmp_release_hi: 50 mV step | at most 0.3 us | 0.95 us (ss_cold), 1.12 us (ff_hot) | | open |
 | cmp_delay_lo, cmp_release_lo | at most 3 us | 2.10 us, 2.76 us | ss_cold, ff_hot | met |
+| cmp_ramp_*: 15 mV/us and 1.5 mV/us ramps | at most 0.4 us, 4 us | 1.62 us, 6.28 us | ff_hot | open |
 | cmp_offset: 3 sigma of 30 samples | at most 10 mV | 10.06 mV | tt, low range | open |
-| stage_alpha_t, stage_reverse_current | at most 0.05, 30 nA | 0.041 (ss_cold), 7.5 nA (ff_hot) | | met |
-| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 12.7 mV | ss_cold | open |
-| recovery: preset at 1.10 V, 1.5 uA | 1.2 to 1.4 V | 1.282 V | tt | met |
-| vin_droop: lowest vin at the pin | at least 0.5 V | 0.549 V | ss_cold | met |
+| stage_alpha_t, stage_reverse_current | at most 0.05, 30 nA | 0.042 (ss_cold), 10.1 nA (ff_hot) | | met |
+| array_current: drawn array alone, 1.2 V | at least 2.0 uA | 2.24 uA | ss_cold | met |
+| array_area: drawn array alone | at most 250,000 um2 | 247,192 um2 | | met |
 
-Block figures that carry no row of their own, from `make blocks` (each block bench once at each
-corner, high range):
+The comparator misses its delay rows by a factor of three to four, and the loop delay follows, so the
+worst output at full load clears 1.2 V by 9 mV rather than 20 mV. Three design rounds on the
+comparator are recorded in `doc/failures.rst`. The array's area row holds the drawn array alone,
+so the clock chain and the comparator, which are not drawn, will take the IP past its 0.25 mm2
+budget.
+
+Figures that carry no row, from `signoff sim signoff/pump.toml chain_leak ring --corner C
+--samples 0` on the final tree:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| driver rising edge at the plate | 16.5 ns | 67.4 ns | 12.1 ns |
-| share of the half period with the plate above 90 % of vin | 82.4 % | 77.7 % | 82.3 % |
-| drivers' own charge against pump charge, per cycle | 3.0 / 71.6 pC | 2.8 / 35.1 pC | 9.0 / 119.0 pC |
-| pump output with the drivers against ideal edges | 97.1 % | 79.5 % | 98.6 % |
-| stopped drivers, both outputs low (high) | 0.041 (0.007) uA | 0.0002 (0.0001) uA | 6.40 (0.98) uA |
-| stopped ring in low range, bias included | 0.085 uA | 0.076 uA | 0.137 uA |
-| dead time, high range | 70.5 to 71.7 ns | 168.6 to 169.0 ns | 50.7 to 55.8 ns |
+| idle input current, stopped, high range (low range) | 0.73 (0.14) uA | 0.52 (0.076) uA | 9.53 (8.85) uA |
+| ring duty cycle, high range | 53.5 % | 41.1 % | 61.9 % |
+| ring input current while running, high (low) range | 0.81 (0.10) uA | 0.60 (0.086) uA | 1.14 (0.29) uA |
 
-The open rows, their figures and causes are in `signoff/pending`. The ss_cold misses of the whole IP
-share one cause, the phase generator's dead time at ss, 0 C, which is 170 ns of every 500 ns half
-period: settled over 400 cycles, the output carries 1.5 uA at 1.195 V worst, 5 mV short. The
-100-cycle rows read lower at ss_cold because the bench's stage preset is out of step with the phases
-there, so the stages are still refilling in the window.
+At ff_hot the stopped drivers' lvt devices leak 8.5 uA, which dominates the idle current there.
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ![Regulation at 0.55 V, 1.5 uA](doc/plots/regulation.png)
 
-The plot is drawn by `doc/plots/regulation.py` from the regulation runs of the same sign-off run.
+![Pump array layout](doc/plots/pump_array.png)
+
+The regulation plot is drawn by `doc/plots/regulation.py` from the regulation runs of the sign-off
+run, and the layout by `doc/plots/layout.py` from the GDS that `make layout` builds.
 
 ## Ports
 
@@ -106,15 +118,22 @@ reservoir the IP needs.
 - **Pump.** Nine stages of 43.2 pF (21.6 pF in each chain, six 30 um units, each a cap_mim_m3_2
   stacked on a cap_mim_m3_1) and 740 um of diode a chain, from the reverse-leakage-aware sizing
   flow in `model/sizing.py` (inputs in `model/sizing.toml`, device figures from the stage bench at
-  ss_cold). Two cross-coupled minimum
-  devices keep each p-well at its diode's source in both half-cycles.
-- **Clock.** A five-stage current-starved ring with a NAND gating stage and a stop latch clocked by
-  the ring, switched between ranges by repeated mirror legs (one fixed and eleven switched). The
-  phase generator's delay elements are starved from the unswitched bias, so the dead time is set in
-  nanoseconds in both ranges.
-  The two schematics are drawn by `cells/drawing/clock_cells.py`.
-- **Drivers.** Four tapered lvt inverters (taper 6 to 7.5), PMOS at L = 0.5 um in 6 um fingers, the
-  last stage 804/400 um.
+  ss_cold, and the clock chain's transfer fraction of 0.817 measured on the held-output bench at
+  ss_cold). Two cross-coupled minimum devices keep each p-well at its diode's source in both
+  half-cycles. The stage node is the shared metal4 plate of each stacked unit, shielded by the
+  phase on metal3 and metal5, and no metal runs under a bottom plate.
+- **Layout.** `layout/pump_array.tcl` places the kit's device cells in Magic from the sizing flow's
+  output: chains A and B alike, every diode in its own p-well with its two bulk switches, one deep
+  n-well tied to vout by a contacted n-well ring, and MOS decoupling of vin beside the capacitors.
+  Magic extracts no well junction as a device, so the script writes each p-well's capacitance to
+  the deep n-well into the simulated netlist at the kit diode's value at tt (see `doc/failures.rst`).
+- **Clock.** A five-stage current-starved ring switched between ranges by repeated mirror legs (one
+  fixed and eleven switched). It halts at its last stage, held by keepers, and the stop latch sets
+  only once that stage has settled, so the ring freezes in a normal phase state and a release
+  toggles clk at once. The phase generator is a cross-coupled NOR pair with starved delays, judged
+  at the plates with the real pump load.
+- **Drivers.** Four tapered lvt inverters, PMOS at L = 0.5 um and NMOS at L = 0.35 um, skewed toward
+  the pull-up, with a last stage of 1920/600 um.
 - **Comparator.** A five-transistor stage with the mirror diode on the vref side, a starved output
   stage and a supply-valid gate that holds stop low below 0.8 to 1.0 V (by corner), with its tail
   switched by range.
@@ -132,8 +151,13 @@ On a fresh machine with the tools of this workplace:
 | `make sim` | netlists the schematics and runs the whole IP at typical (regulation at 1.5 uA and start-up) |
 | `make check` | the tests of the sizing flow and of the regulation figures, then `signoff run` on every configuration in `signoff/` |
 | `make sizing` | the pump sizing flow on `model/sizing.toml` |
+| `make layout` | the sizing flow, then the pump array in Magic (GDS and netlist under `build/layout/`) |
+| `make blocks` | every block bench once at each corner |
+| `make crossings` | the block benches at the crossings of the specification's ranges (`benches/crossings.toml`), outside CI |
 
-`bash .ci/run` installs what CI needs and calls `make check`.
+`bash .ci/run` installs what CI needs and calls `make check`. The plot scripts need matplotlib
+(`doc/plots/regulation.py`) and KLayout's Python module (`doc/plots/layout.py`, run with
+`$PYTHON_EXE`).
 
 ## Sign-off
 
@@ -147,3 +171,4 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 - `doc/design_review.rst`: the review findings and the test that covers each.
 - `doc/failures.rst`: design failures met on the way.
+- `doc/crossings.rst`: the block benches at the crossings of the specification's ranges.
