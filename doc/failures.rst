@@ -338,3 +338,19 @@ are identical devices, and the trip of a 0.42 um lvt PMOS moves from about 0.7 V
 1.1 V at ff_hot, the whole range over which the pair and the mirror stay saturated. Fix: none of
 these held every row, and the first-cut comparator stays. ``cmp_offset`` and the regulation bench
 were not run, since no variant held the comparator rows at tt.
+
+Crossings
+---------
+
+**Ring frequency outside its window at the crossings.**
+Symptom: 1335 kHz at ss, 70 C and 0.55 V, 1377 kHz at ff, 70 C with the passives low, and 846 kHz
+at ss, 0 C with the passives high, against 950 to 1250 kHz (``make crossings``). Cause: the stage
+delay follows the ring's MIM capacitor and falls with temperature at a fixed bias current, and the
+sign-off corners pair the two so that they partly cancel. Fix: none yet; the case is listed in
+``signoff/pending``.
+
+**Plate gap short at ff, 70 C.**
+Symptom: 5.0 ns in low range at 0.55 V, and -245.9 ns in high range at 0.65 V with the passives
+low, where one plate crossed 10 % of vin about 280 ns before its edge (``make crossings``). Cause:
+at 0.55 V the dead time of at most 29.8 ns leaves the plate edges less than 10 ns; the early
+crossing is not explained yet. Fix: none yet; listed in ``signoff/pending``.
