@@ -152,6 +152,14 @@ enough lets the MIM1 plate contact cross the MIM2 plate's edge, which only Magic
 contact lies on the other side, and moved 0.2 um west. ccov +98 on the MIM1 unit pulls its plate
 contact 0.59 um inside the MIM2 plate. Magic's full rules find no error in the array.
 
+**Figures moved between identical runs.**
+Symptom: the settling figure at ss_cold read 2.06 mV in one ``signoff run`` and 0.12 mV in the same
+run on a clean clone, whose settling row then failed signoff's unit guard, and the efficiency
+moved from 13.13 to 12.88 %. Cause: Magic writes the extracted devices in another order on every
+run, and the bang-bang loop turns the simulator's changed summation order into different ripple
+phases. Fix: the layout script sorts and renames the devices of the simulated netlist, and the
+regulation bench declares ``settle_mv`` as printed in mV.
+
 **Even finger count in a diode row.**
 Symptom: met1.2 errors at the right end of every diode once the flow asked for 740 um a chain.
 Cause: 74 fingers a row end on an anode strip, 0.05 um from the end of the middle gate line, where

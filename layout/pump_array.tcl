@@ -393,7 +393,10 @@ set well_perimeter [expr {2.0 * ($well_width + 2.0 * $island_half)}]
 set file [open pump_flat.spice]
 set lines [split [read $file] \n]
 close $file
+# Magic writes the devices in another order on every run, which moves the
+# bang-bang loop's figures by tenths of a mV, so they are sorted and renamed.
 set file [open pump_array.spice w]
+set devices {}
 foreach line $lines {
     regsub {^\.subckt pump_flat } $line {.subckt pump_array } line
     if {[regexp {^(C\S+) (\S+) (\S+) } $line -> name first second]} {
@@ -402,6 +405,19 @@ foreach line $lines {
                 set reverse [expr {(1.25 - 0.55) * (1.0 - double($i) / $diodes)}]
                 set line [format "%s %s %s %.2ff" $name $first $second [junction $well_area $well_perimeter $reverse]]
             }
+        }
+    }
+    if {[regexp {^([CX])\S* (.*)$} $line -> kind body]} {
+        lappend devices "$kind $body"
+        continue
+    }
+    if {[string match .ends* $line]} {
+        set count(C) 0
+        set count(X) 0
+        foreach device [lsort $devices] {
+            set kind [string index $device 0]
+            puts $file "$kind$count($kind) [string range $device 2 end]"
+            incr count($kind)
         }
     }
     puts $file $line

@@ -1,0 +1,239 @@
+Harvest pump datasheet
+======================
+
+The harvest pump is a regulated two-range Dickson charge pump in SKY130. It lifts a 0.55 to 0.65 V
+photovoltaic or thermoelectric input to a 1.25 V always-on rail and sources up to 1.5 uA, from 0 to
+70 C, with no trim. Two interleaved chains of nine diode-connected nfet_01v8_lvt stages on stacked
+MIM capacitors (a cap_mim_m3_2 on every cap_mim_m3_1 unit) are driven by a current-starved ring, a
+cross-coupled NOR phase generator and tapered lvt drivers, all supplied from the input. A
+five-transistor comparator supplied from the output stops the ring while the output is above the
+1.25 V reference. The range pin selects a trickle mode (100 kHz clock, 0.15 uA) or a high-current
+mode (1 MHz clock, 1.5 uA).
+
+.. code-block:: text
+
+    ibias_osc  range                                           vref  ibias_cmp  range
+        |        |                                               |       |        |
+        v        v                                               v       v        v
+    +----------------+ clk +------------+ a1 +------------+ phi1 +--------------+
+    | ring_osc       |---->| nonoverlap |--->| clk_driver |----->| pump_array   |
+    | starved ring,  | vbn | cross-     | a2 +------------+ phi2 | chains A, B  |--+--> vout
+    | 2 speeds, stop |---->| coupled NOR|--->| clk_driver |----->| 9 stages     |  |
+    | latch          |     +------------+    +------------+      +--------------+  |
+    +----------------+              all supplied from vin               ^ vin      |
+        ^ stop                                                                     |
+        +----------------------- comparator (5T, supplied from vout) <-------------+
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - vin
+     - supply
+     - 0.55 to 0.65 V
+     - harvester input, feeds the clock chain and the first stages
+   * - vss
+     - ground
+     - 0 V
+     - substrate and ground
+   * - vout
+     - output
+     - 1.25 V regulated
+     - always-on rail, up to 1.5 uA
+   * - range
+     - input
+     - 0, or vin to 1.3 V, static
+     - high selects the 1 MHz high-current mode
+   * - vref
+     - input
+     - 1.25 V
+     - reference of the comparator
+   * - ibias_osc
+     - input
+     - 25 nA into the pin
+     - bias of the ring and the phase generator's delays
+   * - ibias_cmp
+     - input
+     - 10 nA into the pin
+     - bias of the comparator
+
+Operating conditions
+--------------------
+
+- Input 0.55 to 0.65 V, 0 to 70 C, no trim.
+- The input needs a reservoir: every figure below was taken with the harvester modelled as a source
+  behind 10 ohm and 10 nF at the vin pin. The pump draws its input charge in packets at each phase
+  edge, and the reservoir holds vin within 1 mV of its source at 1.5 uA (row ``vin_droop``: at
+  least 0.549 V at 0.55 V).
+- The bench biases (25 nA for the clock chain, 10 nA for the comparator) are sourced from vin, so
+  every input-current and efficiency figure includes them.
+- The output carries 100 pF in every figure below.
+- The IP has no synthesised logic. Every gate runs from the 0.55 V input, below every Liberty corner
+  of the kit's standard cells, so the stop latch, the ring's gating and the phase generator are
+  transistor cells, simulated with the rest of the IP.
+
+Electrical characteristics
+--------------------------
+
+Figures come from ``signoff run signoff/pump.toml`` on the final tree, unless named otherwise. The
+clock chain and the comparator are simulated from their schematics with estimated wire loads, and
+the pump array from the netlist of its drawn layout (Magic extraction, capacitance only, with each
+p-well's junction to the deep n-well at the kit diode's value). Regulation figures are the worst
+over the last 50 of 100 clock cycles after a preset output 2 mV below vref. Corners: tt (27 C,
+0.60 V), ss_cold (0 C, 0.55 V, res and cap low) and ff_hot (70 C, 0.65 V, res and cap high); a
+figure at 0.55 V runs at that input at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Output, mean
+     - high range, corner input, 1.5 uA
+     - 1.275
+     - 1.248
+     - 1.282
+     - V
+   * - Output, lowest
+     - high range, 0.55 V, 1.5 uA
+     - 1.214
+     - 1.209
+     - 1.211
+     - V
+   * - Output ripple, peak to peak
+     - high range, 0.55 V, 1.5 uA
+     - 84
+     - 56
+     - 85
+     - mV
+   * - Output, lowest
+     - low range, 0.55 V, 0.15 uA
+     - 1.225
+     - 1.223
+     - 1.214
+     - V
+   * - Output ripple, peak to peak
+     - low range, 0.55 V, 0.15 uA
+     - 53
+     - 58
+     - 74
+     - mV
+   * - Output, highest
+     - high range, 0.65 V, unloaded
+     - 1.312
+     - 1.307
+     - 1.307
+     - V
+   * - Output current at 1.2 V
+     - high range, 0.55 V, output held
+     - 6.66
+     - 2.65
+     - 12.72
+     - uA
+   * - Output current at 1.2 V
+     - low range, 0.55 V, output held
+     - 1.21
+     - 0.739
+     - 1.97
+     - uA
+   * - Efficiency
+     - high range, 0.55 V, 1.5 uA
+     - 17.3
+     - 13.1
+     - 12.4
+     - %
+   * - Input current
+     - high range, 0.55 V, 1.5 uA
+     - 19.9
+     - 25.8
+     - 28.2
+     - uA
+   * - Input current
+     - low range, 0.55 V, unloaded, regulated
+     - 0.286
+     - not run
+     - not run
+     - uA
+   * - Input current, stopped chain
+     - high range (low range), corner input
+     - 0.73 (0.14)
+     - 0.52 (0.076)
+     - 9.53 (8.85)
+     - uA
+   * - Start-up to 1.1 V
+     - high range, 0.55 V, 1.5 uA, from 0 V
+     - 28.6
+     - 67.9
+     - 17.1
+     - us
+   * - Clock frequency
+     - high range
+     - 1169
+     - 1042
+     - 1123
+     - kHz
+   * - Clock frequency
+     - low range
+     - 109.3
+     - 110.6
+     - 104.8
+     - kHz
+   * - Comparator trip
+     - high range (low range)
+     - 1.2495 (1.2504)
+     - 1.2497 (1.2506)
+     - 1.2476 (1.2474)
+     - V
+   * - Comparator current from vout
+     - high range, stop high (low)
+     - 44.8 (36.1)
+     - 38.1 (30.1)
+     - 48.3 (39.8)
+     - nA
+   * - Comparator current from vout
+     - low range, stop high (low)
+     - 17.3 (12.7)
+     - 16.8 (12.4)
+     - 18.9 (14.7)
+     - nA
+   * - Comparator offset, mean and 3 sigma
+     - 30 samples, high range (low range)
+     - -8.16 to 9.04 (-7.56 to 10.06)
+     - not run
+     - not run
+     - mV
+   * - Area, pump array
+     - drawn, bounding box
+     - 247,192
+     -
+     -
+     - um2
+
+The stopped-chain input current comes from
+``signoff sim signoff/pump.toml chain_leak --corner C --samples 0``; at ff_hot the drivers' lvt
+devices leak 8.5 uA while the ring is stopped. The comparator offset ran at tt only, where the row
+asks for it, and misses its 10 mV limit in low range. The area is that of the drawn pump array
+alone; the clock chain and the comparator are not drawn.
+
+Model
+-----
+
+The real-number model and its agreement with the transistors (rows ``model_hi`` and
+``model_lo``, at most 10 % at vout = 1.2 V and 0.55 V in) are not built yet, and neither is the
+stretch figure at 0.45 V. Both are listed in ``signoff/pending``.
+
+Noise
+-----
+
+No noise figure is given. ngspice has no periodic noise analysis, so a figure for this clocked
+circuit could only be an estimate from ``.noise``, and none was run.
