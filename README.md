@@ -169,6 +169,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Documents
 
+- `doc/datasheet.rst`: ports, operating conditions and the electrical table at each corner.
 - `doc/design_review.rst`: the review findings and the test that covers each.
 - `doc/failures.rst`: design failures met on the way.
 - `doc/crossings.rst`: the block benches at the crossings of the specification's ranges.
