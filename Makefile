@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sizing layout sim blocks crossings test check clean
+.PHONY: all netlist sizing layout sim blocks crossings plots test check clean
 all: netlist
 
 PYTHON ?= python3
@@ -62,6 +62,17 @@ crossings: netlist layout
 	  } >build/crossings/$$corner.txt 2>&1; \
 	  cat build/crossings/$$corner.txt; \
 	done; exit $$status
+
+# PLOTS
+# Regulation and start-up come from the runs of `make check`; the load sweep is
+# run here. Rows that name another load are printed but judge nothing here.
+LOADS := 0.1u,0.3u,0.6u,1u,1.5u
+plots: netlist layout
+	-signoff sim signoff/pump.toml regulate --corner tt --samples 0 --at vdd=0.55 --at high_range=1 \
+	  --at iload=$(LOADS) --at cycles=100 -j $(JOBS) --out build/plots/efficiency >build/plots.log 2>&1
+	$(PYTHON) doc/plots/efficiency.py $(LOADS)
+	$(PYTHON) doc/plots/regulation.py
+	$(PYTHON) doc/plots/startup.py
 
 # CHECKS
 test:

@@ -38,5 +38,8 @@ else
   let rise_us = tstop*1e6
 end
 echo "rise_us = $&rise_us"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vout)
 .endc
 .end

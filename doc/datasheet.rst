@@ -225,6 +225,22 @@ devices leak 8.5 uA while the ring is stopped. The comparator offset ran at tt o
 asks for it, and misses its 10 mV limit in low range. The area is that of the drawn pump array
 alone; the clock chain and the comparator are not drawn.
 
+Plots
+-----
+
+.. image:: plots/regulation.png
+
+.. image:: plots/startup.png
+
+.. image:: plots/efficiency.png
+
+.. image:: plots/pump_array.png
+
+Regulation and start-up are drawn by ``doc/plots/regulation.py`` and ``doc/plots/startup.py``
+from the runs of ``signoff run signoff/pump.toml``. The efficiency against load current is drawn by
+``doc/plots/efficiency.py`` from the load sweep of ``make plots`` (tt, 0.55 V, high range, 100
+cycles at each load), and the layout by ``doc/plots/layout.py`` from the GDS of ``make layout``.
+
 Model
 -----
 

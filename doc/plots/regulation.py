@@ -25,12 +25,14 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     for folder, label in CASES:
         trace = regulation_figures.read_trace(RUNS / folder / "regulate.txt")
+        parameters = regulation_figures.read_parameters(RUNS / folder / "regulate.par")
         axes.plot(trace["time"] * 1e6, trace["vout"], linewidth=0.8, label=label)
+    start, period, cycles = parameters["start"], parameters["period"], parameters["cycles"]
     axes.axhline(1.2, color="black", linestyle="--", linewidth=0.8)
-    axes.axvspan(50, 100, color="0.92")
+    axes.axvspan((start + period * cycles / 2) * 1e6, (start + period * cycles) * 1e6, color="0.92")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("vout (V)")
-    axes.set_title("High range, 1.5 uA, 100 pF, schematic")
+    axes.set_title("High range, 1.5 uA, 100 pF, extracted array")
     axes.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
     figure.savefig(pathlib.Path(__file__).with_suffix(".png"))

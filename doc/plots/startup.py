@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+# Draws doc/plots/startup.png from the start-up runs of `signoff run signoff/pump.toml`.
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import regulation_figures  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff" / "pump" / "spec" / "startup"
+CASES = [("tt_vdd_0.55", "tt"), ("ss_cold_vdd_0.55", "ss_cold"), ("ff_hot_vdd_0.55", "ff_hot")]
+
+
+def main():
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for folder, label in CASES:
+        trace = regulation_figures.read_trace(RUNS / folder / "startup.txt")
+        axes.plot(trace["time"] * 1e6, trace["vout"], linewidth=0.8, label=label)
+    axes.axhline(1.1, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(100, color="black", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("vout (V)")
+    axes.set_title("Start-up, high range, 0.55 V, 1.5 uA, 100 pF, from 0 V")
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(pathlib.Path(__file__).with_suffix(".png"))
+
+
+if __name__ == "__main__":
+    main()

@@ -153,6 +153,7 @@ On a fresh machine with the tools of this workplace:
 | `make sizing` | the pump sizing flow on `model/sizing.toml` |
 | `make layout` | the sizing flow, then the pump array in Magic (GDS and netlist under `build/layout/`) |
 | `make blocks` | every block bench once at each corner |
+| `make plots` | a load sweep at tt, then the plots of `doc/plots/` from it and from the runs of `make check` |
 | `make crossings` | the block benches at the crossings of the specification's ranges (`benches/crossings.toml`), outside CI |
 
 `bash .ci/run` installs what CI needs and calls `make check`. The plot scripts need matplotlib
