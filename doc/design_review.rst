@@ -158,7 +158,8 @@ an open item is listed in ``signoff/pending``.
      - serious
      - Loop delays are budgeted on the ramp that the loop sees (1.0 us in high range, 10 us in low
        range) and measured in the regulation runs. The worst output at full load must clear 1.2 V by
-       20 mV.
+       20 mV. Both stay open: the comparator's ramp delay held after three design rounds, so the
+       high-range loop takes up to 1.9 us and the worst output clears 1.2 V by 9 mV.
      - Rows ``loop_stop_hi``, ``loop_release_hi``, ``loop_stop_lo``, ``loop_release_lo`` (regulation
        runs), ``cmp_ramp_*`` (comparator on 15 and 1.5 mV/us ramps), ``hi_load_margin`` and
        ``lo_load_margin``.
