@@ -119,13 +119,13 @@ figure at 0.55 V runs at that input at every corner.
    * - Output, lowest
      - low range, 0.55 V, 0.15 uA
      - 1.225
-     - 1.223
+     - 1.224
      - 1.214
      - V
    * - Output ripple, peak to peak
      - low range, 0.55 V, 0.15 uA
-     - 53
-     - 58
+     - 54
+     - 57
      - 74
      - mV
    * - Output, highest
@@ -143,20 +143,20 @@ figure at 0.55 V runs at that input at every corner.
    * - Output current at 1.2 V
      - low range, 0.55 V, output held
      - 1.21
-     - 0.739
+     - 0.738
      - 1.97
      - uA
    * - Efficiency
      - high range, 0.55 V, 1.5 uA
      - 17.3
      - 13.1
-     - 12.4
+     - 12.3
      - %
    * - Input current
      - high range, 0.55 V, 1.5 uA
      - 19.9
      - 25.8
-     - 28.2
+     - 27.7
      - uA
    * - Input current
      - low range, 0.55 V, unloaded, regulated

@@ -4,15 +4,12 @@ import pathlib
 import sys
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import regulation_figures  # noqa: E402
-
 RUNS = ROOT / "build" / "signoff" / "pump" / "spec" / "startup"
 CASES = [("tt_vdd_0.55", "tt"), ("ss_cold_vdd_0.55", "ss_cold"), ("ff_hot_vdd_0.55", "ff_hot")]
 
@@ -20,8 +17,11 @@ CASES = [("tt_vdd_0.55", "tt"), ("ss_cold_vdd_0.55", "ss_cold"), ("ff_hot_vdd_0.
 def main():
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     for folder, label in CASES:
-        trace = regulation_figures.read_trace(RUNS / folder / "startup.txt")
-        axes.plot(trace["time"] * 1e6, trace["vout"], linewidth=0.8, label=label)
+        path = RUNS / folder / "startup.txt"
+        if not path.is_file():
+            sys.exit(f"startup.py: {path} not found; run make check")
+        time, vout = numpy.loadtxt(path, skiprows=1, unpack=True)
+        axes.plot(time * 1e6, vout, linewidth=0.8, label=label)
     axes.axhline(1.1, color="black", linestyle="--", linewidth=0.8)
     axes.axvline(100, color="black", linestyle=":", linewidth=0.8)
     axes.set_xlabel("time (us)")

@@ -39,7 +39,7 @@ capacitance only). A figure marked *open* misses its limit and is listed in `sig
 | hi_efficiency: high range, 0.55 V, 1.5 uA, extracted array | at least 15 % | 17.3 % | tt | met |
 | lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.286 uA | tt | met |
 | hi_startup: to 1.1 V from a discharged output | at most 100 us | 67.9 us | ss_cold | met |
-| hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.209 V | tt | met |
+| hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.208 V | tt | met |
 | model_hi, model_lo: model against transistors | at most 10 % | not built | | open |
 | lo_045_vout (stretch): model at 0.45 V | at least 1.2 V | not built | | stretch |
 
@@ -50,16 +50,16 @@ The project's own rows, in the same runs:
 | hi_load_margin, lo_load_margin: worst output at full load | at least 1.22 V | 1.209 V, 1.214 V | ss_cold, ff_hot | open |
 | hi_load_mismatch_cold: 5 samples | at least 1.2 V | 1.204 V | ss_cold | met |
 | loop_stop_hi, loop_release_hi: crossing of vref to the pump's turn | at most 1.0 us | 1.90 us, 1.76 us | ss_cold | open |
-| loop_stop_lo, loop_release_lo | at most 10 us | 2.19 us, 3.86 us | ss_cold, ff_hot | met |
+| loop_stop_lo, loop_release_lo | at most 10 us | 2.14 us, 3.86 us | ss_cold, ff_hot | met |
 | startup_margin | at most 85 us | 67.9 us | ss_cold | met |
 | efficiency_margin, extracted array | at least 16 % | 17.3 % | tt | met |
-| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 2.06 mV | ss_cold | met |
+| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 2.02 mV | ss_cold | met |
 | overshoot_peak, overshoot_restarts: 900 unloaded cycles | at most 1.4 V, at least 3 | 1.328 V, 4 | ff_hot | met |
-| pump_current_hi, pump_current_lo: output held at 1.2 V, 0.55 V | at least 2.5 uA, 0.22 uA | 2.65 uA, 0.739 uA | ss_cold | met |
+| pump_current_hi, pump_current_lo: output held at 1.2 V, 0.55 V | at least 2.5 uA, 0.22 uA | 2.65 uA, 0.738 uA | ss_cold | met |
 | ring_freq_hi, ring_freq_lo, ring_ratio | 950 to 1250 kHz, 95 to 125 kHz, 9 to 11 | 1042 to 1169 kHz, 104.8 to 110.6 kHz, 9.42 to 10.72 | | met |
 | plate_gap, dead_time_max, phase_overlap: at the plates | at least 10 ns, at most 100 ns, 0 | 19.4 ns (ff_hot), 67.6 ns (ss_cold), 0 | | met |
 | stop_edges, stop_runts, release_runts | at most 1, 0, 0 | 1, 0, 0 | ss_cold | met |
-| driver_ratio, driver_ratio_cold: against ideal edges | at least 97 %, 90 % | 99.7 %, 93.0 % | tt, ss_cold | met |
+| driver_ratio, driver_ratio_cold: against ideal edges | at least 97 %, 90 % | 99.7 %, 92.6 % | tt, ss_cold | met |
 | driver_charge | at most 7.5 pC | 5.66 pC | tt | met |
 | chain_leakage: stopped drivers | at most 0.1 uA | 0.055 uA | tt | met |
 | cmp_trip_level, cmp_stop_low | 1.24 to 1.26 V, at most 0.2 V | 1.2474 V, 0.131 V | ff_hot | met |
