@@ -407,6 +407,10 @@ foreach line $lines {
             }
         }
     }
+    if {[string match +* $line]} {
+        puts stderr "pump_array: continuation line in pump_flat.spice cannot be sorted"
+        exit 1
+    }
     if {[regexp {^([CX])\S* (.*)$} $line -> kind body]} {
         lappend devices "$kind $body"
         continue
