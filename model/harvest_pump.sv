@@ -189,9 +189,11 @@ module harvest_pump (
   endtask
 
   // EQUATIONS (3) TO (5)
-  // The clock's conduction fraction shortens the time a diode has to pass its
-  // charge, so f/D enters the drive term only. The reverse leakage flows for the
-  // whole half period and keeps f.
+  // As in "Toward a Minimum-Operating-Voltage Design of DC-DC Charge Pump Circuits
+  // for Energy Harvesting", section II, with n V_T for V_T and the plate swing for
+  // V_DD except at the first diode, which takes vin. The conduction fraction
+  // shortens the time a diode has to pass its charge, so f/D enters the drive term
+  // only. The reverse leakage flows for the whole half period and keeps f.
   initial begin
     string path;
     if (!$value$plusargs("params=%s", path) || path.len() == 0)
