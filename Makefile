@@ -64,13 +64,21 @@ crossings: netlist layout
 	done; exit $$status
 
 # PLOTS
-# Regulation and start-up come from the runs of `make check`; the load sweep is
-# run here. Rows that name another load are printed but judge nothing here.
+# Regulation and start-up come from the runs of `make check`; the load sweep and
+# the model runs with extra held levels are run here. Rows that name another
+# load are printed but judge nothing here.
 LOADS := 0.1u,0.3u,0.6u,1u,1.5u
+SWEEP_V := 0.8,0.9,1.0,1.1
 plots: netlist layout
 	-signoff sim signoff/pump.toml regulate --corner tt --samples 0 --at vdd=0.55 --at high_range=1 \
 	  --at iload=$(LOADS) --at cycles=100 -j $(JOBS) --out build/plots/efficiency >build/plots.log 2>&1
+	@mkdir -p build/plots/model
+	for corner in tt ss_cold ff_hot; do \
+	  MODEL_SWEEP_V=$(SWEEP_V) signoff sim signoff/pump.toml model --corner $$corner --samples 0 --at vdd=0.55 \
+	    --out build/plots/model/$$corner >build/plots/model/$$corner.log 2>&1 & \
+	done; wait
 	$(PYTHON) doc/plots/efficiency.py $(LOADS)
+	$(PYTHON) doc/plots/iout.py
 	$(PYTHON) doc/plots/regulation.py
 	$(PYTHON) doc/plots/startup.py
 

@@ -244,9 +244,107 @@ cycles at each load), and the layout by ``doc/plots/layout.py`` from the GDS of 
 Model
 -----
 
-The real-number model and its agreement with the transistors (rows ``model_hi`` and
-``model_lo``, at most 10 % at vout = 1.2 V and 0.55 V in) are not built yet, and neither is the
-stretch figure at 0.45 V. Both are listed in ``signoff/pending``.
+``model/harvest_pump.sv`` is a real-number model of the pump after "Toward a Minimum-Operating-Voltage
+Design of DC-DC Charge Pump Circuits for Energy Harvesting" (Tokuda and Tanzawa), equations (2) to
+(6), with n V_T for the MOS diode's V_T, the measured plate swing for V_DD at the plates, the
+measured conduction share D of each half period in the drive term of V_TH,eff, and the comparator's
+current taken from the output. It runs in Icarus Verilog and reads its 13 parameters from a file.
+
+The model bench (``model/model_bench.py``, decks in ``benches/model/``) takes the parameters from
+block runs at the same corner and compares the model with the transistors:
+
+- clock run: ring, phase generator and drivers on the drawn array with vout held at 1.2 V, for the
+  frequency, plate swing, conduction share and the clock chain's own current;
+- stage run: a middle stage of the chain (three stage diodes with their well switches and p-well
+  capacitance, the drawn array's stage capacitors and wiring loads) on the recorded plates, for
+  I_S and n fitted over the conduction range and for alpha_T from the charge balance of its two
+  nodes, once with the middle diode conducting in each half period;
+- comparator run: the comparator's current from a held vout of 1.2 V;
+- held run: the whole IP, extracted array included, with vout held at 1.2 V.
+
+Agreement at vout = 1.2 V and 0.55 V in, from the model runs of ``make plots`` (the same bench as
+the sign-off rows, with extra held levels for the plot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - output current, high range, model / transistors (uA)
+     - 6.663 / 6.619
+     - 2.326 / 2.565
+     - 13.05 / 12.70
+     - model, extracted array
+   * - error, high range (row ``model_hi``, at most 10 %)
+     - 0.66 %
+     - 9.32 %
+     - 2.73 %
+     -
+   * - output current, low range, model / transistors (uA)
+     - 1.176 / 1.195
+     - 0.679 / 0.732
+     - 2.005 / 1.952
+     - model, extracted array
+   * - error, low range (row ``model_lo``, at most 10 %)
+     - 1.60 %
+     - 7.25 %
+     - 2.72 %
+     -
+   * - input current, high range, model / transistors (uA)
+     - 95.1 / 88.2
+     - 48.1 / 44.8
+     - 166 / 158
+     - model, extracted array
+   * - input current, low range, model / transistors (uA)
+     - 14.2 / 13.7
+     - 9.14 / 9.16
+     - 30.1 / 29.4
+     - model, extracted array
+   * - V_TH,eff high (low) range (V)
+     - 0.281 (0.199)
+     - 0.325 (0.255)
+     - 0.215 (0.123)
+     - model
+   * - alpha_T high (low) range
+     - 0.103 (0.103)
+     - 0.114 (0.110)
+     - 0.091 (0.073)
+     - stage run
+   * - slope factor n high (low) range
+     - 1.29 (1.22)
+     - 1.08 (1.22)
+     - 1.28 (1.21)
+     - stage run
+   * - conduction share D high (low) range
+     - 0.894 (0.990)
+     - 0.861 (0.986)
+     - 0.936 (0.995)
+     - clock run
+   * - comparator current from vout, high (low) range (nA)
+     - 34.3 (12.7)
+     - 30.0 (12.3)
+     - 39.1 (14.8)
+     - schematic
+
+At ss_cold the model reads 9.3 % low in high range, the closest figure to its limit. There the
+ring's duty leaves one phase high for 323 ns and the other for 504 ns, and the p-well lags the
+diode's cathode by up to 0.11 V while it conducts, which steepens the diode's switching
+characteristic (n of 1.08). The model has one diode for both half periods and no term for the well's
+lag (``doc/failures.rst``).
+
+The stretch figure, the model's regulated output in low range at 0.45 V in with 0.15 uA (parameters
+from the same block runs at 0.45 V, tt), is 1.244 V worst over the last 50 of 400 cycles, with the model 3.3 % from the transistors in low range there
+(``signoff sim signoff/pump.toml model --corner tt --at vdd=0.45``). Below the specified input range
+the bench runs the low range alone. The model's regulation is an ideal bang-bang loop on 100 pF with
+no comparator offset or delay, so this figure carries neither.
+
+.. image:: plots/iout.png
+
+The output current against the held vout is drawn by ``doc/plots/iout.py`` from the model runs of
+``make plots``. Above vref the transistors' loop stops the pump, so the plot ends at 1.2 V.
 
 Noise
 -----

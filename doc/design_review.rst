@@ -67,9 +67,12 @@ an open item is listed in ``signoff/pending``.
      - The model needs V_TH,eff within 6 to 10 mV for 10 %, and the comparator current and the time
        lost to dead time and edges were missing from it.
      - serious
-     - The model takes I_S and n fitted with the well switches in place, the measured plate swing and
-       conduction fraction, and subtracts the comparator current.
-     - Rows ``model_hi`` and ``model_lo``. The model is not built yet (``signoff/pending``).
+     - The model takes I_S and n fitted on a stage with its well switches, driven by the plates that
+       the real clock chain makes on the array, the measured plate swing and conduction fraction, and
+       subtracts the comparator current measured at the held vout.
+     - Rows ``model_hi`` and ``model_lo``, met at every corner (worst 9.3 %, ss_cold, high range);
+       the model bench prints the comparator current and the conduction fraction beside both
+       currents; ``tests/test_model.py`` moves V_TH,eff by 10 mV and checks the current's move.
    * - R8
      - Unloaded at ff_hot, restarts are 85 to 200 us apart against a 50 us window, so an overshoot
        can go unseen, and swapped comparator inputs pass a row preset below vref.
@@ -139,8 +142,10 @@ an open item is listed in ``signoff/pending``.
      - The well switches charge each p-well's capacitance to deep n-well and dump it every cycle,
        costing 4 to 13 % of the output current, and a DC bench cannot see it.
      - minor
-     - The schematic carries the p-well capacitance, and the stage bench's alpha_T includes it.
-     - Row ``stage_alpha_t``; rows ``model_hi`` and ``model_lo`` once the model exists.
+     - The schematic carries the p-well capacitance, and the stage bench's alpha_T includes it. The
+       model's alpha_T comes from the charge balance of two stage nodes switching on the recorded
+       plates, so it counts the charge that the wells take over each half period (0.10 to 0.11).
+     - Row ``stage_alpha_t``; rows ``model_hi`` and ``model_lo``.
    * - R18
      - At ss_cold the phase generator's dead time is 170 ns of a 500 ns half period and the plates
        rise in 67 ns, so the pump carries 1.5 uA only at 1.195 V and the loop never stops. The 50 ns

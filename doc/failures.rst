@@ -347,6 +347,50 @@ are identical devices, and the trip of a 0.42 um lvt PMOS moves from about 0.7 V
 these held every row, and the first-cut comparator stays. ``cmp_offset`` and the regulation bench
 were not run, since no variant held the comparator rows at tt.
 
+Model
+-----
+
+The model bench is ``model/model_bench.py``. Runs named "diagnostic" below were the bench's own
+held decks rerun by hand with every stage node and p-well saved; they are not kept.
+
+**Stage capacitance half its value.**
+Symptom: at tt the model gave 4.23 uA against 6.62 uA in high range and 0.66 uA against 1.19 uA in
+low range (``signoff sim signoff/pump.toml model --corner tt``). Cause: the bench read the stage
+capacitor from the extracted netlist by its (node, phase) terminal order, and Magic writes each
+stacked cap_mim_m3_2 with the phase first, so only the cap_mim_m3_1 half was found. Fix: the units
+are found by their pair of nets in either order.
+
+**Clock chain current ten times too high in low range.**
+Symptom: 31.5 uA of the clock chain's own current in low range, where the held IP drew 13.7 uA in
+all. Cause: under the trapezoidal rule the supply currents of the clock run rang by about 70 uA from
+step to step, and the split of the drivers' charge into pump charge and their own is taken sample
+by sample. Fix: the clock run integrates with Gear.
+
+**alpha_T from the plate's edge was too small.**
+Symptom: with alpha_T from the share of a falling plate edge that reaches the node (0.056 at tt),
+the model was 18 % high in high range at tt (7.81 against 6.62 uA) and 3 % high in low range.
+Cause: read off the nodes of the held array (diagnostic, tt), a node moves between the ends of its
+two half periods by (plate move - q/C)/(1 + alpha_T) with alpha_T of 0.10 to 0.13, because the
+p-wells and the diodes' own capacitance take their charge over the half period, not only during
+the edge. Tried: alpha_T from the mean levels of the two stage nodes, which read 0.24 in low range,
+where each node's waveform is far from symmetric (model 24 % low); and alpha_T solved so that the
+model of a two-stage pump with held ends gives that pump's current, which read 0.018 because the
+two end diodes dominate a pump of two stages (model 32 % high at tt). Fix: alpha_T from the charge
+balance of both stage nodes at the ends of their half periods, with the plate's own move between
+the same two instants.
+
+**Model 11 % low in high range at ss_cold.**
+Symptom: the model worked from the stage run of ``signoff sim signoff/pump.toml model --corner
+ss_cold``, with the middle diode conducting only while phi1 is high, gave 2.29 uA against the
+transistors' 2.56 uA. Cause: at ss_cold in high range the ring's duty leaves phi1 high for 323 ns and phi2 for 504
+ns at half swing. Diodes that conduct in phi1's half end at 0.323 V and those in phi2's half at
+0.309 V (diagnostic, ss_cold), and the fitted slope factor comes out at 1.05 to 1.08 where the
+other corners give 1.2 to 1.3: the well switches see only the diode's own drop, so at ss, 0 C the
+p-well rides up to 0.11 V above the cathode while the diode conducts, and the current falls faster
+than the static diode's. Fix: the stage run is made once for each half, and the two fits and
+alpha_T values are averaged. The model is then 9.3 % low in high range and 7.2 % low in low range at
+ss_cold (same command), the closest rows to the 10 % limit. Not done: a model of the well's lag itself.
+
 Crossings
 ---------
 

@@ -40,8 +40,9 @@ capacitance only). A figure marked *open* misses its limit and is listed in `sig
 | lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.286 uA | tt | met |
 | hi_startup: to 1.1 V from a discharged output | at most 100 us | 67.9 us | ss_cold | met |
 | hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.208 V | tt | met |
-| model_hi, model_lo: model against transistors | at most 10 % | not built | | open |
-| lo_045_vout (stretch): model at 0.45 V | at least 1.2 V | not built | | stretch |
+| model_hi: model against transistors, high range, 1.2 V held | at most 10 % | 9.32 % | ss_cold | met |
+| model_lo: the same, low range | at most 10 % | 7.25 % | ss_cold | met |
+| lo_045_vout (stretch): model, low range, 0.45 V, 0.15 uA | at least 1.2 V | 1.244 V | tt | stretch, met |
 
 The project's own rows, in the same runs:
 
@@ -92,10 +93,13 @@ The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ![Regulation at 0.55 V, 1.5 uA](doc/plots/regulation.png)
 
+![Output current against held vout, model and transistors](doc/plots/iout.png)
+
 ![Pump array layout](doc/plots/pump_array.png)
 
 The regulation plot is drawn by `doc/plots/regulation.py` from the regulation runs of the sign-off
-run, and the layout by `doc/plots/layout.py` from the GDS that `make layout` builds.
+run, the output current against vout by `doc/plots/iout.py` from the model runs of `make plots`, and
+the layout by `doc/plots/layout.py` from the GDS that `make layout` builds.
 
 ## Ports
 
@@ -137,6 +141,12 @@ reservoir the IP needs.
 - **Comparator.** A five-transistor stage with the mirror diode on the vref side, a starved output
   stage and a supply-valid gate that holds stop low below 0.8 to 1.0 V (by corner), with its tail
   switched by range.
+- **Model.** `model/harvest_pump.sv` is a real-number model of the pump, equations (2) to (6) of
+  Tokuda and Tanzawa with n V_T, the measured plate swing and conduction share, and the
+  comparator's current. `model/model_bench.py` takes its 13 parameters at each corner from a clock
+  run on the drawn array, a stage run on the recorded plates (I_S and n fitted, alpha_T from the
+  nodes' charge balance) and a comparator run, then compares it in Icarus with the whole IP held at
+  1.2 V. The datasheet gives the parameters and both currents at each corner.
 - **Logic.** Every gate runs from the 0.55 V input, below every Liberty corner of the kit's standard
   cells, so the stop latch, the gating and the phase generator are transistor cells. The IP has no
   synthesised logic, and the logic clauses of the check (self-checking bench, Icarus reset test,
@@ -149,11 +159,11 @@ On a fresh machine with the tools of this workplace:
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the schematics and runs the whole IP at typical (regulation at 1.5 uA and start-up) |
-| `make check` | the tests of the sizing flow and of the regulation figures, then `signoff run` on every configuration in `signoff/` |
+| `make check` | the tests of the sizing flow, the model, its fits and the regulation figures, then `signoff run` on every configuration in `signoff/` |
 | `make sizing` | the pump sizing flow on `model/sizing.toml` |
 | `make layout` | the sizing flow, then the pump array in Magic (GDS and netlist under `build/layout/`) |
 | `make blocks` | every block bench once at each corner |
-| `make plots` | a load sweep at tt, then the plots of `doc/plots/` from it and from the runs of `make check` |
+| `make plots` | a load sweep at tt and the model bench with extra held levels at each corner, then the plots of `doc/plots/` from them and from the runs of `make check` |
 | `make crossings` | the block benches at the crossings of the specification's ranges (`benches/crossings.toml`), outside CI |
 
 `bash .ci/run` installs what CI needs and calls `make check`. The plot scripts need matplotlib
