@@ -247,7 +247,6 @@ def characterise(folder, env, structure, vvp, high_range, temp_c):
     i_clock = float(np.trapezoid(i_gen + own_charge, time[inside]) / span)
 
     # last whole period of both plates
-    period = 1.0 / plates["freq"]
     rises = fit.crossings(time, clock[:, 1], 0.5 * sum(fit.plate_levels(clock[window, 1])))
     t0, t1 = rises[-2], rises[-1]
     grid = np.linspace(t0, t1, 501)
