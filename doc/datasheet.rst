@@ -336,8 +336,9 @@ characteristic (n of 1.08). The model has one diode for both half periods and no
 lag (``doc/failures.rst``).
 
 The stretch figure, the model's regulated output in low range at 0.45 V in with 0.15 uA (parameters
-from the same block runs at 0.45 V, tt), is 1.244 V worst over the last 50 of 400 cycles, with the model 3.3 % from the transistors in low range there
-(``signoff sim signoff/pump.toml model --corner tt --at vdd=0.45``). Below the specified input range
+from the same block runs at 0.45 V, tt), is 1.244 V worst over the last 50 of 400 cycles
+(``signoff sim signoff/pump.toml model --corner tt --at vdd=0.45``). In that run the model's output
+current at a held 1.2 V is 3.3 % from the transistors'. Below the specified input range
 the bench runs the low range alone. The model's regulation is an ideal bang-bang loop on 100 pF with
 no comparator offset or delay, so this figure carries neither.
 

@@ -178,6 +178,14 @@ figure to the specification's locked limits in `signoff/pump.limits.toml` and to
 rows in `signoff/pump.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
+Three planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `comparator_inputs_swapped` | vout and vref exchanged on the input pair | `function_typ` |
+| `stage_wrong_phase` | chain A's second capacitor on phi1, in schematic and layout alike | `model_hi`: the transistors' current drops while the model's parameters do not (32.4 to 60.4 % off across the corners in the clean-clone run of `.ci/run`) |
+| `dnw_tie_missing` | the deep n-well ring's tie to vout left out of the layout script | LVS of `pump_array` |
+
 ## Documents
 
 - `doc/datasheet.rst`: ports, operating conditions and the electrical table at each corner.
