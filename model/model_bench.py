@@ -131,28 +131,21 @@ def stage_parts(phase, mim, wiring, plates, levels, period, ncycle, vhold, middl
             return plate_of[phase[net]]
         return "0"
 
-    seen = set()
-    count = 0
-    for a, b, value in wiring:
-        for near, other_net in ((a, b), (b, a)):
-            if near not in (f"na[{middle}]", f"na[{middle + 1}]"):
-                continue
-            key = frozenset((a, b))
-            if key in seen:
-                continue
-            seen.add(key)
-            node = local[near]
-            target = far(other_net)
-            if target == node:
-                continue
-            if other_net == phase[near]:
-                # part of the stage capacitor
-                parts.append(f"cstage{count} {node} {target} {value:.6e}")
-                if near == f"na[{middle}]":
-                    parts.append(f"cstage{count}_cap captop 0 {value:.6e}")
-            else:
-                parts.append(f"cwire{count} {node} {target} {value:.6e}")
-            count += 1
+    nodes = (f"na[{middle}]", f"na[{middle + 1}]")
+    for count, (a, b, value) in enumerate(wiring):
+        if a not in nodes and b not in nodes:
+            continue
+        near, far_net = (a, b) if a in nodes else (b, a)
+        node, target = local[near], far(far_net)
+        if target == node:
+            continue
+        if far_net == phase[near]:
+            # part of the stage capacitor
+            parts.append(f"cstage{count} {node} {target} {value:.6e}")
+            if near == f"na[{middle}]":
+                parts.append(f"cstage{count}_cap captop 0 {value:.6e}")
+        else:
+            parts.append(f"cwire{count} {node} {target} {value:.6e}")
     return "\n".join(parts)
 
 

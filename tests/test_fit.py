@@ -160,3 +160,18 @@ def test_capacitor_values(text, value):
 def test_capacitor_value_garbled():
     with pytest.raises(model_bench.BenchError):
         model_bench.capacitor_value("1.5pp")
+
+
+def test_stage_parts_copy_the_middle_stage():
+    lines = model_bench.array_lines(ROOT / "tests" / "cases" / "model_array.spice")
+    stages, phase, mim, wiring = model_bench.array_structure(lines)
+    plates = {"p1": (np.array([0.0, 1e-6]), np.array([0.0, 0.55])),
+              "p2": (np.array([0.0, 1e-6]), np.array([0.55, 0.0]))}
+    parts = model_bench.stage_parts(phase, mim, wiring, plates, {"level0": 0.5}, 1e-6, 20, 1.2, 2).splitlines()
+    # na[2] sits on phi2, which the run calls p1; the stacked unit keeps its plate-first order
+    assert "X2_n1 n1 p1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in parts
+    assert "X3_n1 p1 n1 sky130_fd_pr__cap_mim_m3_2 l=30 w=30" in parts
+    assert "X2_cap captop 0 sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in parts
+    assert any(line.startswith("cwire0 n1 n0 ") for line in parts)   # na[1] to na[2]
+    assert any(line.startswith("cwire4 n1 0 ") for line in parts)    # na[2] to its well
+    assert ".param level0=0.500000" in parts
