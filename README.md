@@ -178,6 +178,12 @@ figure to the specification's locked limits in `signoff/pump.limits.toml` and to
 rows in `signoff/pump.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
+`signoff run --release`, run once on the final tree, gives SIGNOFF PASS for `pump_array` and
+SIGNOFF FAIL for `pump`: the eleven comparator, loop-delay and margin rows of `signoff/pending` are
+unmet, and none of them carries `out_of_reach` in the locked limits. Each has three recorded design
+rounds in `doc/failures.rst`. The crossing cases and the well-junction model in `signoff/pending`
+are open too, and they have not had three rounds.
+
 Three planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
 
 | Fault | Slip | Row that must fail |
