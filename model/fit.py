@@ -1,4 +1,4 @@
-"""Measurements that feed the pump model: diode fit, plate figures and edge coupling."""
+"""Measurements that feed the pump model: diode fit, plate figures and node moves."""
 
 import math
 

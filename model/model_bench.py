@@ -149,6 +149,11 @@ def stage_parts(phase, mim, wiring, plates, levels, period, ncycle, vhold, middl
     return "\n".join(parts)
 
 
+def printed(text):
+    """Figures that a deck or the model printed as 'name = value' lines."""
+    return {match.group(1): match.group(2) for match in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M)}
+
+
 # NGSPICE
 def spice_init(folder):
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
@@ -175,9 +180,7 @@ def run_deck(folder, name, env, params, parts="", includes=(), expect=(), data=N
     for bad in ("simulation(s) aborted", "doAnalyses:", "Error:", "error on line"):
         if bad in text:
             raise BenchError(f"ngspice reported '{bad}' on {deck} (see {log})")
-    figures = {}
-    for match in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M):
-        figures[match.group(1)] = match.group(2)
+    figures = printed(text)
     values = {}
     for key in expect:
         try:
@@ -212,10 +215,7 @@ def run_model(vvp, params_file, *plusargs):
                             capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"the model stopped on {params_file}:\n{result.stdout}{result.stderr}")
-    figures = {}
-    for match in re.finditer(r"^(\w+) = (\S+)\s*$", result.stdout, re.M):
-        figures[match.group(1)] = float(match.group(2))
-    return figures
+    return {key: float(value) for key, value in printed(result.stdout).items()}
 
 
 # ONE RANGE
@@ -272,7 +272,7 @@ def characterise(folder, env, structure, vvp, high_range, temp_c):
         table = stage["data"]
         time_s = table[:, 0]
         last = time_s >= time_s[-1] - STAGE_WINDOW * (t1 - t0)
-        grid_s, p1, p2, n1, n2, current = fit.uniform(time_s[last], *(table[last, k] for k in range(1, 6)),
+        _, p1, p2, n1, n2, current = fit.uniform(time_s[last], *(table[last, k] for k in range(1, 6)),
                                                       points_per_period=2000, period=t1 - t0)
         low1, high1 = fit.plate_levels(p1)
         low2, high2 = fit.plate_levels(p2)
@@ -355,10 +355,16 @@ def main():
         params = characterise(folder, env, structure, vvp, high_range, temp_c)
         params_file = folder / "model.params"
         write_params(params_file, params, f"{label} range at {env.get('SIGNOFF_CORNER', '?')}, {vdd} V in")
-        model = run_model(vvp, params_file, "+mode=held", f"+vout={VHOLD}")
-        held = run_deck(folder, "held", env, {"high_range": high_range, "vhold": VHOLD, "ncycle": HELD_CYCLES,
-                                              "nwindow": HELD_WINDOW},
-                        includes=[ROOT / "spice" / "harvest_pump.spice"], expect=["iout_ua", "iin_ua"])
+
+        def compare(vout, tag):
+            """The model and the whole IP's transistors with vout held at one level."""
+            transistors = run_deck(folder, "held", env, {"high_range": high_range, "vhold": vout,
+                                                         "ncycle": HELD_CYCLES, "nwindow": HELD_WINDOW},
+                                   includes=[ROOT / "spice" / "harvest_pump.spice"],
+                                   expect=["iout_ua", "iin_ua"], tag=tag)
+            return run_model(vvp, params_file, "+mode=held", f"+vout={vout}"), transistors
+
+        model, held = compare(VHOLD, "held")
         if held["iout_ua"] <= 0:
             raise BenchError(f"the transistors give no output current in the {label} range")
         error = 100 * abs(model["iout_ua"] - held["iout_ua"]) / held["iout_ua"]
@@ -385,11 +391,7 @@ def main():
         sweep = [float(text) for text in os.environ.get("MODEL_SWEEP_V", "").split(",") if text.strip()]
         rows = [(VHOLD, model["iout_ua"], held["iout_ua"])]
         for vout in sweep:
-            point = run_model(vvp, params_file, "+mode=held", f"+vout={vout}")
-            transistors = run_deck(folder, "held", env, {"high_range": high_range, "vhold": vout,
-                                                         "ncycle": HELD_CYCLES, "nwindow": HELD_WINDOW},
-                                   includes=[ROOT / "spice" / "harvest_pump.spice"], expect=["iout_ua"],
-                                   tag=f"held_{vout:.3f}")
+            point, transistors = compare(vout, f"held_{vout:.3f}")
             rows.append((vout, point["iout_ua"], transistors["iout_ua"]))
         if sweep:
             lines = ["vout_v,iout_model_ua,iout_transistors_ua"]
