@@ -11,6 +11,7 @@ regulate: whole harvest pump from a held preset output, 100 counted clock cycles
 .csparam thold={thold}
 .csparam max_step={max_step}
 .include $ROOT/spice/harvest_pump.spice
+.include $ROOT/benches/stage_preset.spice
 
 * HARVESTER AND RESERVOIR
 vsup source 0 {vdd}
@@ -40,22 +41,13 @@ vpreset preset 0 {preset_v}
 vhold_ctl hold_ctl 0 pwl(0 1 {thold} 1 {thold+1n} 0)
 shold vout preset hold_ctl 0 hold_switch
 .model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
-.param nstage=9 swing={vdd/1.04}
-.param drop={(vdd + nstage*swing - preset_v)/(nstage + 1)}
-.param step={swing - drop}
 .ic v(vout)={preset_v}
 .nodeset v(xdut.phi1)=0 v(xdut.phi2)=0
-.ic v(xdut.xpump.na[1])={vdd-drop+0*step} v(xdut.xpump.nb[1])={vdd-drop+0*step}
-.ic v(xdut.xpump.na[2])={vdd-drop+1*step} v(xdut.xpump.nb[2])={vdd-drop+1*step}
-.ic v(xdut.xpump.na[3])={vdd-drop+2*step} v(xdut.xpump.nb[3])={vdd-drop+2*step}
-.ic v(xdut.xpump.na[4])={vdd-drop+3*step} v(xdut.xpump.nb[4])={vdd-drop+3*step}
-.ic v(xdut.xpump.na[5])={vdd-drop+4*step} v(xdut.xpump.nb[5])={vdd-drop+4*step}
-.ic v(xdut.xpump.na[6])={vdd-drop+5*step} v(xdut.xpump.nb[6])={vdd-drop+5*step}
-.ic v(xdut.xpump.na[7])={vdd-drop+6*step} v(xdut.xpump.nb[7])={vdd-drop+6*step}
-.ic v(xdut.xpump.na[8])={vdd-drop+7*step} v(xdut.xpump.nb[8])={vdd-drop+7*step}
-.ic v(xdut.xpump.na[9])={vdd-drop+8*step} v(xdut.xpump.nb[9])={vdd-drop+8*step}
+xpreset xdut.xpump.na[1] xdut.xpump.na[2] xdut.xpump.na[3] xdut.xpump.na[4] xdut.xpump.na[5] xdut.xpump.na[6] xdut.xpump.na[7] xdut.xpump.na[8] xdut.xpump.na[9]
++ xdut.xpump.nb[1] xdut.xpump.nb[2] xdut.xpump.nb[3] xdut.xpump.nb[4] xdut.xpump.nb[5] xdut.xpump.nb[6] xdut.xpump.nb[7] xdut.xpump.nb[8] xdut.xpump.nb[9]
++ stage_preset vtop={preset_v}
 
-.save v(vout) v(vin) v(xdut.phi1) v(xdut.phi2) i(vsup)
+.save v(vout) v(vin) v(xdut.phi1) v(xdut.phi2) v(xdut.stop) i(vsup)
 .control
 let tstop = thold + cycles*period
 tran $&max_step $&tstop $&thold $&max_step
@@ -63,7 +55,7 @@ let qin = integ(-i(vsup))
 let ein = integ(-i(vsup)*v(vin))
 set wr_singlescale
 set wr_vecnames
-wrdata regulate.txt v(vout) v(vin) qin ein v(xdut.phi1) v(xdut.phi2)
+wrdata regulate.txt v(vout) v(vin) qin ein v(xdut.phi1) v(xdut.phi2) v(xdut.stop)
 echo "period = $&period" > regulate.par
 echo "start = $&thold" >> regulate.par
 echo "cycles = $&cycles" >> regulate.par

@@ -8,9 +8,11 @@ import sys
 import numpy as np
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-COLUMNS = ["time", "vout", "vin", "qin", "ein", "phi1", "phi2"]
+COLUMNS = ["time", "vout", "vin", "qin", "ein", "phi1", "phi2", "stop"]
 DECK_PARAMETERS = ["period", "start", "cycles"]
 IDLE_GAP = 0.75  # periods without a plate edge that count as a stopped pump
+DEAD_LEVEL = 0.1  # share of vin below which a plate counts as low
+DIP_TAIL = 30e-9  # time after a dead time that still belongs to its dip
 
 
 class FigureError(ValueError):
@@ -217,6 +219,76 @@ def loop_figures(trace, period, cycles, window, vref, start=0.0):
     }
 
 
+def dead_times(trace, level):
+    """(index of the last sample before, end time) of every span with both plates below level."""
+    time = trace["time"]
+    low = (trace["phi1"] < level) & (trace["phi2"] < level)
+    change = np.nonzero(low[1:] != low[:-1])[0]
+    starts = change[low[change + 1]]
+    spans = []
+    for start in starts:
+        after = change[change > start]
+        end = time[after[0] + 1] if after.size else time[-1]
+        spans.append((int(start), float(end)))
+    return spans
+
+
+def edge_start(trace, index, level, span):
+    """Time at which the plate that opens the dead time after sample index last
+    fell through level, within span before it; the plate's highest point there
+    where it never reached level."""
+    time = trace["time"]
+    name = "phi1" if trace["phi1"][index] >= trace["phi2"][index] else "phi2"
+    first = np.searchsorted(time, time[index] - span)
+    plate = trace[name][first:index + 1]
+    high = np.nonzero(plate >= level)[0]
+    return float(time[first + (high[-1] if high.size else np.argmax(plate))])
+
+
+def dip_figures(trace, period, cycles, window, start=0.0):
+    """Largest fall of vout over a dead time: from the instant the falling plate
+    leaves 90 % of vin to the lowest point within the dead time (both plates
+    below 10 % of vin) and DIP_TAIL after, over dead times that begin in the
+    window. A window with no dead time prints no dip."""
+    stop = start + cycles * period
+    first = stop - window * period
+    vin = _mean(trace, "vin", first, stop)
+    time = trace["time"]
+    dips = []
+    for index, end in dead_times(trace, DEAD_LEVEL * vin):
+        if not first <= time[index] <= stop:
+            continue
+        before = edge_start(trace, index, (1 - DEAD_LEVEL) * vin, period / 2)
+        _, values = _window(trace, "vout", before, min(end + DIP_TAIL, time[-1]))
+        dips.append(values[0] - values.min())
+    return {"dip_mv": 1e3 * max(dips)} if dips else {}
+
+
+def _nearest(marks, when):
+    return np.argmin(np.abs(marks[:, None] - when[None, :]), axis=0)
+
+
+def toggle_figures(trace, period, cycles, window, vref, start=0.0):
+    """Decisions per crossing of vref by the period-averaged output: each edge
+    of stop counts at the nearest crossing of its own direction (rising stop
+    at a rising crossing). Worst over crossings in the window; a window with
+    no crossing reports its length in cycles, which fails the row."""
+    stop = start + cycles * period
+    first = stop - window * period
+    time, average = period_average(trace, "vout", period)
+    rising, falling = crossings(time, average, vref)
+    asserted, released = crossings(trace["time"], trace["stop"] - 0.5 * trace["vout"], 0.0)
+    counts = []
+    for marks, edges in ((rising, asserted), (falling, released)):
+        if marks.size == 0:
+            continue
+        per_mark = np.bincount(_nearest(marks, edges), minlength=marks.size) if edges.size else \
+            np.zeros(marks.size, dtype=int)
+        inside = (marks >= first) & (marks <= stop)
+        counts.extend(per_mark[inside])
+    return {"cmp_toggles": float(max(counts)) if counts else float(window)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--trace", default="regulate.txt")
@@ -245,6 +317,8 @@ def main(argv=None):
         check_preset(trace, preset, when=start)
         result = figures(trace, period, cycles, args.window, iload, args.cout, args.gain, start=start)
         result.update(loop_figures(trace, period, cycles, args.window, vref, start=start))
+        result.update(dip_figures(trace, period, cycles, args.window, start=start))
+        result.update(toggle_figures(trace, period, cycles, args.window, vref, start=start))
     except FigureError as error:
         print(f"regulation_figures: {error}", file=sys.stderr)
         return 1

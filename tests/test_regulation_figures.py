@@ -32,7 +32,7 @@ def bang_bang(phase, stop=110e-6, step=5e-9):
     iin = np.where(on, GAIN * IPUMP + IBIAS, IBIAS)
     charge = np.concatenate(([0.0], np.cumsum((iin[1:] + iin[:-1]) / 2 * np.diff(time))))
     return {"time": time, "vout": vout, "vin": np.full_like(time, VIN), "qin": charge, "ein": VIN * charge,
-            "phi1": np.zeros_like(time), "phi2": np.zeros_like(time)}
+            "phi1": np.zeros_like(time), "phi2": np.zeros_like(time), "stop": np.zeros_like(time)}
 
 
 def measure(trace, cout=COUT, gain=GAIN):
@@ -71,7 +71,7 @@ def dips(first, second):
     vout[(time > 90e-6) & (time < 91e-6)] = 1.31 if first < second else 1.30
     ramp = np.linspace(0, 1e-9, time.size)
     return {"time": time, "vout": vout, "vin": np.full_like(time, VIN), "qin": ramp, "ein": VIN * ramp,
-            "phi1": np.zeros_like(time), "phi2": np.zeros_like(time)}
+            "phi1": np.zeros_like(time), "phi2": np.zeros_like(time), "stop": np.zeros_like(time)}
 
 
 @pytest.mark.parametrize("first, second", [(1.21, 1.22), (1.22, 1.21)])
@@ -121,7 +121,7 @@ def test_garbled_trace(tmp_path):
 
 def test_short_row(tmp_path):
     path = tmp_path / "regulate.txt"
-    path.write_text("time vout vin qin ein phi1 phi2\n0 1.2 0.55 0 0 0 0\n1e-6 1.2 0.55 0 0\n")
+    path.write_text("time vout vin qin ein phi1 phi2 stop\n0 1.2 0.55 0 0 0 0 0\n1e-6 1.2 0.55 0 0 0\n")
     with pytest.raises(rf.FigureError, match="columns"):
         rf.read_trace(path)
 
@@ -179,6 +179,11 @@ def looping(stop_delays, release_delays, step=5e-9):
         before = phases[name][-1][1]
         phases[name] += [(edge - 5e-9, before), (edge + 5e-9, level)]
     trace = {"time": time, "vout": vout, "vin": np.full_like(time, VIN)}
+    stopped = np.zeros_like(time, dtype=bool)
+    for number, (stop, release) in enumerate(zip(stop_delays, release_delays)):
+        base = number * cycle
+        stopped |= (time >= base + 5.5e-6 + stop) & (time < base + 15.5e-6 + release)
+    trace["stop"] = np.where(stopped, vout, 0.0)
     for name, points in phases.items():
         points.append((time[-1] + 1e-9, points[-1][1]))
         trace[name] = np.interp(time, *zip(*points))
@@ -235,3 +240,111 @@ def test_bad_deck_parameters(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(rf.FigureError, match=message):
         rf.read_parameters(path)
+
+
+# DEAD-TIME DIP
+# Plates of a 1 us period: phi1 high from 0.05 to 0.45 us, phi2 from 0.55 to
+# 0.95 us, 10 ns edges, so both are below 10 % of vin for about 90 ns twice a
+# period. vout sits at 1.25 V and dips by a set depth in chosen dead times.
+def plates(step=1e-9, stop=100e-6):
+    time = np.arange(0.0, stop + step, step)
+    within = np.mod(time, 1e-6)
+
+    def pulse(rise, fall):
+        up = np.clip((within - rise) / 10e-9, 0, 1)
+        down = np.clip((within - fall) / 10e-9, 0, 1)
+        return VIN * (up - down)
+
+    ramp = np.linspace(0, 1e-9, time.size)
+    return {"time": time, "vout": np.full_like(time, 1.25), "vin": np.full_like(time, VIN), "qin": ramp,
+            "ein": VIN * ramp, "phi1": pulse(0.05e-6, 0.45e-6), "phi2": pulse(0.55e-6, 0.95e-6),
+            "stop": np.zeros_like(time)}
+
+
+def dip_at(trace, when, depth, width=20e-9):
+    inside = (trace["time"] >= when) & (trace["time"] < when + width)
+    trace["vout"][inside] -= depth
+
+
+def dip(trace):
+    return rf.dip_figures(trace, period=1e-6, cycles=100, window=50)
+
+
+@pytest.mark.parametrize("first, second", [(4e-3, 6e-3), (6e-3, 4e-3)])
+def test_dip_worst_in_both_orders(first, second):
+    trace = plates()
+    dip_at(trace, 60.5e-6, first)
+    dip_at(trace, 80.0e-6, second)
+    assert dip(trace)["dip_mv"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_dip_counts_its_tail_and_not_the_half_period():
+    trace = plates()
+    dip_at(trace, 70.0e-6 + 0.57e-6, 5e-3)           # 19 ns after the dead time ends
+    dip_at(trace, 75.3e-6, 9e-3)                      # phi1 high: a packet's ripple, no dip
+    dip_at(trace, 76.5e-6 + 0.1e-6, 9e-3)             # 50 ns after the dead time ends
+    assert dip(trace)["dip_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_dip_outside_window_ignored():
+    trace = plates()
+    dip_at(trace, 30.5e-6, 9e-3)
+    dip_at(trace, 90.5e-6, 2e-3)
+    assert dip(trace)["dip_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_dip_reads_a_fall_not_a_rise():
+    trace = plates()
+    dip_at(trace, 80.5e-6, -8e-3)
+    dip_at(trace, 81.5e-6, 3e-3)
+    assert dip(trace)["dip_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_no_dead_time_prints_no_dip():
+    trace = plates()
+    trace["phi1"] = np.full_like(trace["time"], VIN)
+    assert dip(trace) == {}
+
+
+# DECISIONS PER CROSSING
+def toggles(trace):
+    return rf.toggle_figures(trace, period=1e-6, cycles=100, window=50, vref=1.25)["cmp_toggles"]
+
+
+def glitch(trace, when, width=40e-9):
+    inside = (trace["time"] >= when) & (trace["time"] < when + width)
+    trace["stop"][inside] = 0.0
+
+
+def test_one_decision_per_crossing():
+    assert toggles(looping([0.5e-6] * 5, [0.5e-6] * 5)) == 1
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
+def test_toggles_worst_in_both_orders(first, second):
+    trace = looping([0.5e-6] * 5, [0.5e-6] * 5)
+    for number, extra in enumerate((first, second)):
+        decision = (3 + number) * 20e-6 + 5.5e-6 + 0.5e-6
+        for k in range(extra):
+            glitch(trace, decision + 0.2e-6 + k * 0.3e-6)
+    assert toggles(trace) == 3
+
+
+def test_early_decision_still_counts_once():
+    # stop asserted 0.3 us before the period-averaged output crosses vref
+    assert toggles(looping([-0.3e-6] * 5, [0.5e-6] * 5)) == 1
+
+
+def test_toggles_without_crossing_fail():
+    trace = looping([0.5e-6] * 5, [0.5e-6] * 5)
+    trace["vout"] = np.full_like(trace["time"], 1.30)
+    assert toggles(trace) == 50
+
+
+def test_dip_counts_the_falling_edge():
+    # vout follows the falling plate down by 8 mV and recovers as the other rises
+    trace = plates()
+    within = np.mod(trace["time"], 1e-6)
+    falling = (trace["time"] > 70e-6) & (trace["time"] < 71e-6) & (within > 0.45e-6) & (within < 0.55e-6)
+    trace["vout"][falling] -= 8e-3 * np.clip((within[falling] - 0.45e-6) / 10e-9, 0, 1)
+    assert dip(trace)["dip_mv"] == pytest.approx(8.0, abs=0.01)
