@@ -13,6 +13,7 @@ import fit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "model"
+PRESET = ROOT / "benches" / "stage_preset.spice"
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 VHOLD = 1.2
 ILOAD_LO = 0.15e-6
@@ -227,7 +228,8 @@ def characterise(folder, env, structure, vvp, high_range, temp_c):
     common = {"high_range": high_range, "vhold": VHOLD}
 
     # clock chain on the array
-    clock = run_deck(folder, "clock", env, dict(common, ncycle=CLOCK_CYCLES), data="clock.txt")["data"]
+    clock = run_deck(folder, "clock", env, dict(common, ncycle=CLOCK_CYCLES), includes=[PRESET],
+                     data="clock.txt")["data"]
     time = clock[:, 0]
     window = time >= time[-1] - (CLOCK_WINDOW + 0.5) * period_nominal
     plates = fit.plate_figures(time[window], clock[window, 1], clock[window, 2])
@@ -360,7 +362,7 @@ def main():
             """The model and the whole IP's transistors with vout held at one level."""
             transistors = run_deck(folder, "held", env, {"high_range": high_range, "vhold": vout,
                                                          "ncycle": HELD_CYCLES, "nwindow": HELD_WINDOW},
-                                   includes=[ROOT / "spice" / "harvest_pump.spice"],
+                                   includes=[ROOT / "spice" / "harvest_pump.spice", PRESET],
                                    expect=["iout_ua", "iin_ua"], tag=tag)
             return run_model(vvp, params_file, "+mode=held", f"+vout={vout}"), transistors
 

@@ -35,21 +35,13 @@ cw_stop stop 0 15f
 cw_range range 0 20f
 
 * PRESET LADDER
+.include $ROOT/benches/stage_preset.spice
 * Stage k starts at the low side of a linear ladder that ends at vhold, so the
 * plates carry their steady load from the first cycles.
-.param nstage=9 swing={vdd/1.04}
-.param drop={(vdd + nstage*swing - vhold)/(nstage + 1)}
-.param step={swing - drop}
 .nodeset v(phi1)=0 v(phi2)=0
-.ic v(xpump.na[1])={vdd-drop+0*step} v(xpump.nb[1])={vdd-drop+0*step}
-.ic v(xpump.na[2])={vdd-drop+1*step} v(xpump.nb[2])={vdd-drop+1*step}
-.ic v(xpump.na[3])={vdd-drop+2*step} v(xpump.nb[3])={vdd-drop+2*step}
-.ic v(xpump.na[4])={vdd-drop+3*step} v(xpump.nb[4])={vdd-drop+3*step}
-.ic v(xpump.na[5])={vdd-drop+4*step} v(xpump.nb[5])={vdd-drop+4*step}
-.ic v(xpump.na[6])={vdd-drop+5*step} v(xpump.nb[6])={vdd-drop+5*step}
-.ic v(xpump.na[7])={vdd-drop+6*step} v(xpump.nb[7])={vdd-drop+6*step}
-.ic v(xpump.na[8])={vdd-drop+7*step} v(xpump.nb[8])={vdd-drop+7*step}
-.ic v(xpump.na[9])={vdd-drop+8*step} v(xpump.nb[9])={vdd-drop+8*step}
+xpreset xpump.na[1] xpump.na[2] xpump.na[3] xpump.na[4] xpump.na[5] xpump.na[6] xpump.na[7] xpump.na[8] xpump.na[9]
++ xpump.nb[1] xpump.nb[2] xpump.nb[3] xpump.nb[4] xpump.nb[5] xpump.nb[6] xpump.nb[7] xpump.nb[8] xpump.nb[9]
++ stage_preset vtop={vhold}
 
 .save v(phi1) v(phi2) v(clk) v(stop) v(vin) v(xring.halt)
 .option method=gear

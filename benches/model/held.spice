@@ -23,19 +23,10 @@ xdut vin 0 vout range vref ibias_osc ibias_cmp harvest_pump
 vhold vout 0 {vhold}
 
 * PRESET LADDER
-.param nstage=9 swing={vdd/1.04}
-.param drop={(vdd + nstage*swing - vhold)/(nstage + 1)}
-.param step={swing - drop}
 .nodeset v(xdut.phi1)=0 v(xdut.phi2)=0
-.ic v(xdut.xpump.na[1])={vdd-drop+0*step} v(xdut.xpump.nb[1])={vdd-drop+0*step}
-.ic v(xdut.xpump.na[2])={vdd-drop+1*step} v(xdut.xpump.nb[2])={vdd-drop+1*step}
-.ic v(xdut.xpump.na[3])={vdd-drop+2*step} v(xdut.xpump.nb[3])={vdd-drop+2*step}
-.ic v(xdut.xpump.na[4])={vdd-drop+3*step} v(xdut.xpump.nb[4])={vdd-drop+3*step}
-.ic v(xdut.xpump.na[5])={vdd-drop+4*step} v(xdut.xpump.nb[5])={vdd-drop+4*step}
-.ic v(xdut.xpump.na[6])={vdd-drop+5*step} v(xdut.xpump.nb[6])={vdd-drop+5*step}
-.ic v(xdut.xpump.na[7])={vdd-drop+6*step} v(xdut.xpump.nb[7])={vdd-drop+6*step}
-.ic v(xdut.xpump.na[8])={vdd-drop+7*step} v(xdut.xpump.nb[8])={vdd-drop+7*step}
-.ic v(xdut.xpump.na[9])={vdd-drop+8*step} v(xdut.xpump.nb[9])={vdd-drop+8*step}
+xpreset xdut.xpump.na[1] xdut.xpump.na[2] xdut.xpump.na[3] xdut.xpump.na[4] xdut.xpump.na[5] xdut.xpump.na[6] xdut.xpump.na[7] xdut.xpump.na[8] xdut.xpump.na[9]
++ xdut.xpump.nb[1] xdut.xpump.nb[2] xdut.xpump.nb[3] xdut.xpump.nb[4] xdut.xpump.nb[5] xdut.xpump.nb[6] xdut.xpump.nb[7] xdut.xpump.nb[8] xdut.xpump.nb[9]
++ stage_preset vtop={vhold}
 
 .save v(vin) v(xdut.phi1) i(vsup) i(vhold)
 
