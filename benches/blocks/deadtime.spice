@@ -62,8 +62,11 @@ let v90 = 0.9*vin_mean
 
 * EDGES
 * For each handover: the falling plate's 50 % and 10 % crossings, then the
-* rising plate's 10 %, 50 % and 90 % crossings, measured from a quarter period
-* before, where the rising plate is still low. The generator's own edges lead
+* rising plate's 10 %, 50 % and 90 % crossings. The rising plate is searched
+* from the falling plate's 90 % crossing: while the other plate rises, its
+* transfer current lifts the low plate above 10 % of vin for a few ns, and with
+* a short high phase that bump falls within a quarter period of the handover.
+* A rising plate that leads the falling one then finds no crossing and fails. The generator's own edges lead
 * the plates by the drivers' latency, so they are searched from half a period
 * before. Every figure starts at a plainly failing value, since a failed meas
 * keeps the old one.
@@ -100,9 +103,10 @@ while k < n_edges
   let t_from = t_f50 - period/4
   meas tran t_f90 when v($down)=$&v90 fall=1 td=$&t_from
   meas tran t_f10 when v($down)=$&v10 fall=1 td=$&t_from
-  meas tran t_r10 when v($up)=$&v10 rise=1 td=$&t_from
-  meas tran t_r50 when v($up)=$&v50 rise=1 td=$&t_from
-  meas tran t_r90 when v($up)=$&v90 rise=1 td=$&t_from
+  let t_hand = t_f90
+  meas tran t_r10 when v($up)=$&v10 rise=1 td=$&t_hand
+  meas tran t_r50 when v($up)=$&v50 rise=1 td=$&t_hand
+  meas tran t_r90 when v($up)=$&v90 rise=1 td=$&t_hand
   let t_from = t_f50 - period/2
   meas tran t_in_f when v($down_in)=$&v50 fall=1 td=$&t_from
   meas tran t_in_r when v($up_in)=$&v50 rise=1 td=$&t_in_f
