@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sizing layout sim blocks crossings plots test check clean
+.PHONY: all netlist sizing layout sim blocks crossings crossing-blocks crossing-ip plots test check clean
 all: netlist
 
 PYTHON ?= python3
@@ -50,7 +50,9 @@ blocks: netlist layout
 # otherwise hold the block benches there. The stage bench has no supply.
 CROSSINGS := ss_hot_low:0.55 ss_hot_high:0.65 ff_cold_low:0.55 ff_cold_high:0.65 \
   ff_hot_low:0.55 ss_cold_high:0.65 ss_cold_passives_high:0.55 ff_hot_passives_low:0.65
-crossings: netlist layout
+crossings: crossing-blocks crossing-ip
+
+crossing-blocks: netlist layout
 	@mkdir -p build/crossings
 	@status=0; for pair in $(CROSSINGS); do \
 	  corner=$${pair%%:*}; supply=$${pair##*:}; \
@@ -62,6 +64,33 @@ crossings: netlist layout
 	  } >build/crossings/$$corner.txt 2>&1; \
 	  cat build/crossings/$$corner.txt; \
 	done; exit $$status
+
+# The whole IP at the crossings, all corners at once, one run at a time each:
+# the two loaded regulation rows at the crossing's supply, the unloaded one at
+# 0.65 V, and start-up. cycles and preset_v are named so that the rows' longer
+# variants are not run again.
+IP_CROSSINGS := ss_hot_low:0.55 ff_cold_low:0.55 ff_hot_low:0.55 ss_cold_passives_high:0.55 \
+  ff_hot_passives_low:0.65
+REGULATE_AT := --at cycles=100 --at preset_v=1.248
+crossing-ip: netlist layout
+	@mkdir -p build/crossings
+	@rm -f build/crossings/*.ip.failed
+	@for pair in $(IP_CROSSINGS); do \
+	  corner=$${pair%%:*}; supply=$${pair##*:}; out=build/crossings/$$corner; \
+	  sim="signoff sim benches/crossings.toml"; \
+	  { echo "== whole IP, $$corner at $$supply V"; \
+	    $$sim regulate --corner $$corner --samples 0 $(REGULATE_AT) --at vdd=$$supply \
+	      --at high_range=1 --at iload=1.5u --out $$out/regulate_hi || touch $$out.ip.failed; \
+	    $$sim regulate --corner $$corner --samples 0 $(REGULATE_AT) --at vdd=$$supply \
+	      --at high_range=0 --at iload=0.15u --out $$out/regulate_lo || touch $$out.ip.failed; \
+	    $$sim regulate --corner $$corner --samples 0 $(REGULATE_AT) --at vdd=0.65 \
+	      --at high_range=1 --at iload=0 --out $$out/regulate_noload || touch $$out.ip.failed; \
+	    $$sim startup --corner $$corner --samples 0 --at vdd=$$supply \
+	      --out $$out/startup || touch $$out.ip.failed; \
+	  } >$$out.ip.txt 2>&1 & \
+	done; wait
+	@cat build/crossings/*.ip.txt
+	@! ls build/crossings/*.ip.failed 2>/dev/null
 
 # PLOTS
 # Regulation and start-up come from the runs of `make check`; the load sweep and
