@@ -245,23 +245,29 @@ def edge_start(trace, index, level, span):
     return float(time[first + (high[-1] if high.size else np.argmax(plate))])
 
 
-def dip_figures(trace, period, cycles, window, start=0.0):
-    """Largest fall of vout over a dead time: from the instant the falling plate
-    leaves 90 % of vin to the lowest point within the dead time (both plates
-    below 10 % of vin) and DIP_TAIL after, over dead times that begin in the
-    window. A window with no dead time prints no dip."""
-    stop = start + cycles * period
-    first = stop - window * period
+def dips(trace, period, first, stop):
+    """(depth, start, lowest) of each dead time that begins between first and
+    stop: the fall of vout from the instant the falling plate leaves 90 % of
+    vin to its lowest point within the dead time (both plates below 10 % of
+    vin) and DIP_TAIL after."""
     vin = _mean(trace, "vin", first, stop)
     time = trace["time"]
-    dips = []
+    found = []
     for index, end in dead_times(trace, DEAD_LEVEL * vin):
         if not first <= time[index] <= stop:
             continue
         before = edge_start(trace, index, (1 - DEAD_LEVEL) * vin, period / 2)
-        _, values = _window(trace, "vout", before, min(end + DIP_TAIL, time[-1]))
-        dips.append(values[0] - values.min())
-    return {"dip_mv": 1e3 * max(dips)} if dips else {}
+        grid, values = _window(trace, "vout", before, min(end + DIP_TAIL, time[-1]))
+        lowest = int(np.argmin(values))
+        found.append((float(values[0] - values[lowest]), before, float(grid[lowest])))
+    return found
+
+
+def dip_figures(trace, period, cycles, window, start=0.0):
+    """Worst dead-time dip over the window; a window with no dead time prints no dip."""
+    stop = start + cycles * period
+    found = dips(trace, period, stop - window * period, stop)
+    return {"dip_mv": 1e3 * max(found)[0]} if found else {}
 
 
 def _nearest(marks, when):
