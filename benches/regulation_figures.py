@@ -111,12 +111,13 @@ def crossings(time, values, level):
 
 
 def period_average(trace, name, period):
-    """Running mean over one period, on the trace's own time grid from one period in."""
+    """Running mean over one period, stamped at the middle of its period so that
+    a ramp's mean crosses a level when the ramp does."""
     time, values = trace["time"], trace[name]
     integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))))
     keep = time >= time[0] + period
     earlier = np.interp(time[keep] - period, time, integral)
-    return time[keep], (integral[keep] - earlier) / period
+    return time[keep] - period / 2, (integral[keep] - earlier) / period
 
 
 def plate_edges(trace, level):

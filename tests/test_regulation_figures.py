@@ -156,10 +156,10 @@ def test_spice_suffixes():
 
 # LOOP DELAYS
 # A 20 us triangle between 1.23 and 1.27 V crosses vref = 1.25 V rising at 5 us
-# and falling at 15 us into each cycle; over a 1 us period its running mean
-# crosses 0.5 us later. The plates toggle every 0.25 us while the pump runs and
-# pause from the stop crossing plus the stop delay to the release crossing
-# plus the release delay.
+# and falling at 15 us into each cycle, and so does its running mean over a
+# 1 us period, stamped at the middle of that period. The plates toggle every
+# 0.25 us while the pump runs and pause from the stop crossing plus the stop
+# delay to the release crossing plus the release delay.
 def looping(stop_delays, release_delays, step=5e-9):
     period, cycle = 1e-6, 20e-6
     time = np.arange(0.0, 100e-6 + step, step)
@@ -168,9 +168,9 @@ def looping(stop_delays, release_delays, step=5e-9):
     edges, run_start = [], 0.0
     for number, (stop, release) in enumerate(zip(stop_delays, release_delays)):
         base = number * cycle
-        pause = base + 5.5e-6 + stop
+        pause = base + 5.0e-6 + stop
         edges.extend(np.arange(run_start, pause + 1e-12, period / 4))
-        run_start = base + 15.5e-6 + release
+        run_start = base + 15.0e-6 + release
     edges.extend(np.arange(run_start, time[-1], period / 4))
     phases = {"phi1": [(0.0, 0.0)], "phi2": [(0.0, 0.0)]}
     for number, edge in enumerate(edges):
@@ -182,7 +182,7 @@ def looping(stop_delays, release_delays, step=5e-9):
     stopped = np.zeros_like(time, dtype=bool)
     for number, (stop, release) in enumerate(zip(stop_delays, release_delays)):
         base = number * cycle
-        stopped |= (time >= base + 5.5e-6 + stop) & (time < base + 15.5e-6 + release)
+        stopped |= (time >= base + 5.0e-6 + stop) & (time < base + 15.0e-6 + release)
     trace["stop"] = np.where(stopped, vout, 0.0)
     for name, points in phases.items():
         points.append((time[-1] + 1e-9, points[-1][1]))
@@ -324,7 +324,7 @@ def test_one_decision_per_crossing():
 def test_toggles_worst_in_both_orders(first, second):
     trace = looping([0.5e-6] * 5, [0.5e-6] * 5)
     for number, extra in enumerate((first, second)):
-        decision = (3 + number) * 20e-6 + 5.5e-6 + 0.5e-6
+        decision = (3 + number) * 20e-6 + 5.0e-6 + 0.5e-6
         for k in range(extra):
             glitch(trace, decision + 0.2e-6 + k * 0.3e-6)
     assert toggles(trace) == 3
