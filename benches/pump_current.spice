@@ -25,7 +25,7 @@ xring vin_chain 0 ibias range stop clk vbn ring_osc
 xphase vin_chain 0 clk vbn a1 a2 nonoverlap
 xdrive1 vin_chain 0 a1 phi1 clk_driver
 xdrive2 vin_chain 0 a2 phi2 clk_driver
-xpump vin_chain 0 phi1 phi2 vout pump_array
+xpump vin_chain 0 phi1 phi2 vout dnw pump_array
 vout vout 0 {vhold}
 
 * REFERENCE PUMP ON IDEAL EDGES
@@ -39,7 +39,7 @@ bphi1_ref phi1_src 0 v={vdd}*(0.5 + 0.5*tanh((v(clk) - {vdd}/2)/0.01))
 bphi2_ref phi2_src 0 v={vdd}*(0.5 - 0.5*tanh((v(clk) - {vdd}/2)/0.01))
 rphi1_ref phi1_src phi1_ref 10
 rphi2_ref phi2_src phi2_ref 10
-xpump_ref vin_ref 0 phi1_ref phi2_ref vout_ref pump_array
+xpump_ref vin_ref 0 phi1_ref phi2_ref vout_ref dnw_ref pump_array
 vout_ref vout_ref 0 {vhold}
 
 * PRESET LADDER

@@ -254,9 +254,6 @@ foreach layer {nsc mcon} {
     rect $layer [expr {$ring_left + 0.3}] [expr {-$ring_top - 0.085}] [expr {$ring_right - 0.3}] [expr {-$ring_top + 0.085}]
 }
 
-# ring tie to the output wiring
-rect via1 [expr {$ring_right - 0.13}] -0.8 [expr {$ring_right + 0.13}] 0.8
-
 # STAGE NODES
 # Node i joins the cathode of diode i-1, the anode of diode i and the middle
 # plate of capacitor i, which sits right above the gap between the two.
@@ -314,9 +311,27 @@ rect m2 [expr {$last_k - 0.5}] [expr {-$diode_row - 6.2}] [expr {$last_k + 0.5}]
 rect m2 $last_k -3.0 [expr {$vout_x + 5.0}] 3.0
 stack24 [expr {$vin_x + 2.5}] 0.0 2.5
 
-# VIN DECOUPLING
-# Two long-channel devices in a strip below the lower phase tracks, beside
-# the capacitors and never under a bottom plate.
+# MOS CAPACITORS
+# Long-channel devices in a strip below the lower phase tracks, beside the
+# capacitors and never under a bottom plate. The gates join on a metal2 bar
+# along the upper edge, and the sources, drains and guard ring on the vss bar
+# through the middle.
+proc mos_cap_wires {cx y fingers} {
+    set edge [expr {$fingers * 10.145}]
+    rect m1 [expr {$cx - $edge + 0.165}] [expr {$y + 10.16}] [expr {$cx + $edge - 0.165}] [expr {$y + 10.39}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set x [expr {$cx - $edge + 10.145 + $k * 20.29}]
+        rect m1 [expr {$x - 0.5}] [expr {$y + 10.16}] [expr {$x + 0.5}] [expr {$y + 10.7}]
+        rect via1 [expr {$x - 0.4}] [expr {$y + 10.2}] [expr {$x + 0.4}] [expr {$y + 10.64}]
+    }
+    for {set j 0} {$j <= $fingers} {incr j} {
+        via1 [expr {$cx - $edge + $j * 20.29}] $y
+    }
+    via1 [expr {$cx - $edge - 0.57}] $y
+    via1 [expr {$cx + $edge + 0.57}] $y
+}
+
+# vin decoupling
 set decap [generate sky130_fd_pr__nfet_01v8_lvt w 20 l 20 nf 20 guard 1 viagl 100 viagr 100]
 set decap_half 203.555
 set decap_y [expr {-$outer_track - 5.0 - 14.0}]
@@ -325,24 +340,50 @@ set decap_pitch [expr {2.0 * $decap_half + 1.0}]
 for {set n 0} {$n < 2} {incr n} {
     set cx [expr {$decap_left + $decap_half + $n * $decap_pitch}]
     place $decap $cx $decap_y
-    rect m1 [expr {$cx - 202.735}] [expr {$decap_y + 10.16}] [expr {$cx + 202.735}] [expr {$decap_y + 10.39}]
-    for {set k 0} {$k < 20} {incr k} {
-        set x [expr {$cx - 192.755 + $k * 20.29}]
-        rect m1 [expr {$x - 0.5}] [expr {$decap_y + 10.16}] [expr {$x + 0.5}] [expr {$decap_y + 10.7}]
-        rect via1 [expr {$x - 0.4}] [expr {$decap_y + 10.2}] [expr {$x + 0.4}] [expr {$decap_y + 10.64}]
-    }
-    for {set j 0} {$j <= 20} {incr j} {
-        via1 [expr {$cx - 202.9 + $j * 20.29}] $decap_y
-    }
-    via1 [expr {$cx - 203.47}] $decap_y
-    via1 [expr {$cx + 203.47}] $decap_y
+    mos_cap_wires $cx $decap_y 20
 }
 set decap_right [expr {$decap_left + 2.0 * $decap_pitch}]
 rect m2 $vin_x [expr {$decap_y + 10.1}] $decap_right [expr {$decap_y + 11.6}]
 rect m2 $vin_x [expr {$decap_y + 10.1}] [expr {$vin_x + 5.0}] [expr {$decap_y + 15.1}]
 stack24 [expr {$vin_x + 2.5}] [expr {$decap_y + 12.6}] 2.5
 rect m4 $vin_x [expr {$decap_y + 10.1}] [expr {$vin_x + 5.0}] 2.5
-rect m2 $decap_left [expr {$decap_y - 1.0}] $decap_right [expr {$decap_y + 1.0}]
+
+# well decoupling, in the same strip
+set well_fingers 5
+set well_cap [generate sky130_fd_pr__nfet_01v8_lvt w 20 l 20 nf $well_fingers guard 1 viagl 100 viagr 100]
+set well_cap_half [expr {$well_fingers * 10.145 + 0.655}]
+set well_cap_x [expr {$decap_right + $well_cap_half}]
+place $well_cap $well_cap_x $decap_y
+mos_cap_wires $well_cap_x $decap_y $well_fingers
+set well_cap_right [expr {$well_cap_x + $well_cap_half}]
+rect m2 $decap_left [expr {$decap_y - 1.0}] $well_cap_right [expr {$decap_y + 1.0}]
+
+# WELL TIE
+# The deep n-well is held at the output's level through a poly resistor,
+# drawn across the strip beside the well decoupling. Its left end joins the
+# well bar, its right end a metal2 run up to the output wiring. The ring
+# reaches the well bar on a metal1 lead past the end of the capacitor rows.
+set res_length 45.0
+set tie_res [generate sky130_fd_pr__res_high_po_0p35 l $res_length guard 1]
+set res_half [expr {$res_length / 2.0 + 2.91}]
+set res_x [expr {$well_cap_right + 3.0 + $res_half}]
+place $tie_res $res_x $decap_y 90
+set well_bar [expr {$decap_y + 10.85}]
+rect m2 [expr {$decap_right + 1.0}] [expr {$well_bar - 0.75}] [expr {$ring_right + 0.5}] [expr {$well_bar + 0.75}]
+foreach side {-1 1} {
+    set x [expr {$res_x + $side * ($res_length / 2.0 + 1.0)}]
+    rect m1 [expr {$x - 1.05}] [expr {$decap_y - 0.13}] [expr {$x + 1.05}] [expr {$decap_y + 0.13}]
+    via1 $x $decap_y h
+    if {$side < 0} {
+        rect m2 [expr {$x - 0.5}] [expr {$decap_y - 0.5}] [expr {$x + 0.5}] $well_bar
+    } else {
+        set vout_run [expr {$vout_x - 1.0}]
+        rect m2 [expr {$x - 0.5}] [expr {$decap_y - 0.5}] [expr {$vout_run + 4.0}] [expr {$decap_y + 0.5}]
+        rect m2 $vout_run [expr {$decap_y - 0.5}] [expr {$vout_run + 4.0}] -2.0
+    }
+}
+rect m1 [expr {$ring_right - 0.2}] [expr {$well_bar - 0.3}] [expr {$ring_right + 0.2}] -$ring_top
+via1 $ring_right $well_bar
 
 # PORTS
 proc pin {name layer x y} {
@@ -354,10 +395,11 @@ pin vss m2 [expr {$decap_right - 5.0}] $decap_y
 pin phi1 m3 [expr {$track_left + 10.0}] [expr {$outer_track + 2.5}]
 pin phi2 m3 [expr {$track_left + 10.0}] [expr {-$outer_track - 2.5}]
 pin vout m2 [expr {$vout_x + 2.5}] 0.0
+pin dnw m2 [expr {$ring_right - 5.0}] $well_bar
 
-# The ring carries a vout label of its own, so that LVS reports the port open
-# when the deep n-well is not tied to the output wiring.
-pin vout m1 [expr {$ring_left + 20.0}] $ring_top
+# The ring carries a dnw label of its own, so that LVS reports the port open
+# when the deep n-well is not tied to the well bar.
+pin dnw m1 [expr {$ring_left + 20.0}] $ring_top
 
 # OUTPUT
 file mkdir build/layout
@@ -401,7 +443,7 @@ foreach line $lines {
     regsub {^\.subckt pump_flat } $line {.subckt pump_array } line
     if {[regexp {^(C\S+) (\S+) (\S+) } $line -> name first second]} {
         foreach {well other} [list $first $second $second $first] {
-            if {$other eq "vout" && [regexp {^w[ab]\[(\d+)\]$} $well -> i]} {
+            if {$other eq "dnw" && [regexp {^w[ab]\[(\d+)\]$} $well -> i]} {
                 set reverse [expr {(1.25 - 0.55) * (1.0 - double($i) / $diodes)}]
                 set line [format "%s %s %s %.2ff" $name $first $second [junction $well_area $well_perimeter $reverse]]
             }

@@ -92,7 +92,7 @@ def array_structure(lines):
 
 
 def bottom_plate_capacitance(wiring):
-    quiet = {"vss", "vin", "vout"}
+    quiet = {"vss", "vin", "vout", "dnw"}
     return sum(value for a, b, value in wiring
                if (a in ("phi1", "phi2") and b in quiet) or (b in ("phi1", "phi2") and a in quiet))
 

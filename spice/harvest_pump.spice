@@ -10,7 +10,7 @@ xdrive1 vin vss a1 phi1 clk_driver
 xdrive2 vin vss a2 phi2 clk_driver
 
 * PUMP
-xpump vin vss phi1 phi2 vout pump_array
+xpump vin vss phi1 phi2 vout dnw pump_array
 
 * REGULATION
 xcmp vout vss vref ibias_cmp range stop comparator

@@ -26,7 +26,7 @@ rdrv1 src1 phi1 {rdrv}
 rdrv2 src2 phi2 {rdrv}
 
 * ARRAY
-xpump vin_pump 0 phi1 phi2 vout pump_array
+xpump vin_pump 0 phi1 phi2 vout dnw pump_array
 vout vout 0 {vhold}
 
 * PRESET LADDER

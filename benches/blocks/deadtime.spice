@@ -25,7 +25,7 @@ xring vin 0 bias range stop clk vbn ring_osc
 xphase vin 0 clk vbn a1 a2 nonoverlap
 xdrive1 vin 0 a1 phi1 clk_driver
 xdrive2 vin 0 a2 phi2 clk_driver
-xpump vin 0 phi1 phi2 vout pump_array
+xpump vin 0 phi1 phi2 vout dnw pump_array
 vout vout 0 {vhold}
 
 * WIRE LOADS, AS IN THE TOP LEVEL

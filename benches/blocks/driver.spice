@@ -34,7 +34,7 @@ xdrv1 vin_drv 0 a1 out1 clk_driver
 xdrv2 vin_drv 0 a2 out2 clk_driver
 vphi1 out1 phi1 0
 vphi2 out2 phi2 0
-xpump vin 0 phi1 phi2 vout pump_array
+xpump vin 0 phi1 phi2 vout dnw pump_array
 vhold vout 0 {vhold}
 
 * REFERENCE PUMP ON IDEAL EDGES
@@ -47,7 +47,7 @@ bphi1_ref phi1_src 0 v={vdd}*(0.5 + 0.5*tanh((v(a1) - {vdd}/2)/0.01))
 bphi2_ref phi2_src 0 v={vdd}*(0.5 + 0.5*tanh((v(a2) - {vdd}/2)/0.01))
 rphi1_ref phi1_src phi1_ref 10
 rphi2_ref phi2_src phi2_ref 10
-xpump_ref vin_ref 0 phi1_ref phi2_ref vout_ref pump_array
+xpump_ref vin_ref 0 phi1_ref phi2_ref vout_ref dnw_ref pump_array
 vhold_ref vout_ref 0 {vhold}
 
 * PRESET LADDER

@@ -34,7 +34,7 @@ vphi1 out1 phi1 0
 vphi2 out2 phi2 0
 
 * PUMP LOAD
-xpump vin_pump 0 phi1 phi2 vout pump_array
+xpump vin_pump 0 phi1 phi2 vout dnw pump_array
 vhold vout 0 {vhold}
 
 * PRESET LADDER

@@ -1,5 +1,5 @@
 * A pump array of three stages in the form that the layout script writes
-.subckt pump_array vin vss phi1 phi2 vout
+.subckt pump_array vin vss phi1 phi2 vout dnw
 C0 na[1] na[2] 0.1166p
 C1 na[1] phi1 0.99p
 C2 phi1 vss 20f
