@@ -134,7 +134,7 @@ def test_array_structure_of_a_small_array():
     assert phase["na[1]"] == "phi1" and phase["na[2]"] == "phi2" and phase["na[3]"] == "phi1"
     assert phase["nb[1]"] == "phi2"
     assert len(mim[frozenset(("na[2]", "phi2"))]) == 2
-    assert model_bench.bottom_plate_capacitance(wiring) == pytest.approx(30e-15)
+    assert model_bench.bottom_plate_capacitance(wiring) == pytest.approx(30e-15, abs=1e-18)
 
 
 def test_bottom_plate_load_counts_the_well_node(tmp_path):
@@ -142,7 +142,7 @@ def test_bottom_plate_load_counts_the_well_node(tmp_path):
     with_well = tmp_path / "with_well.spice"
     with_well.write_text(text.replace("C3 phi2 vss 10f\n", "C3 phi2 vss 10f\nC9 phi1 dnw 5f\n"))
     stages, phase, mim, wiring = model_bench.array_structure(model_bench.array_lines(with_well))
-    assert model_bench.bottom_plate_capacitance(wiring) == pytest.approx(35e-15)
+    assert model_bench.bottom_plate_capacitance(wiring) == pytest.approx(35e-15, abs=1e-18)
 
 
 def test_array_structure_sees_a_stage_on_the_wrong_phase(tmp_path):
