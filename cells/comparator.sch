@@ -130,13 +130,13 @@ C {devices/lab_pin.sym} 620 190 2 0 {name=l78 lab=tail}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l79 lab=vref}
 C {devices/lab_pin.sym} 620 160 2 0 {name=l80 lab=vss}
 T {matched to M1} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=M3 L=6 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=M3 L=7.5 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 620 450 2 0 {name=l81 lab=vout}
 C {devices/lab_pin.sym} 620 510 2 0 {name=l82 lab=out}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l83 lab=mir}
 C {devices/lab_pin.sym} 620 480 2 0 {name=l84 lab=vout}
-T {lvt, 15 um2 for offset} 640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=M4 L=6 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+T {lvt, 21.8 um2 for offset, W in the 1 to 3 um bin} 640 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=M4 L=7.5 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 620 610 2 0 {name=l85 lab=vout}
 C {devices/lab_pin.sym} 620 670 2 0 {name=l86 lab=mir}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l87 lab=mir}
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 920 30 2 0 {name=l90 lab=n1_p}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l91 lab=lv}
 C {devices/lab_pin.sym} 920 0 2 0 {name=l92 lab=vout}
 T {supply-valid gate} 940 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 160 0 0 {name=MP6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 160 0 0 {name=MP6 L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 920 130 2 0 {name=l93 lab=n1_p}
 C {devices/lab_pin.sym} 920 190 2 0 {name=l94 lab=n1}
 C {devices/lab_pin.sym} 880 160 0 0 {name=l95 lab=out}
 C {devices/lab_pin.sym} 920 160 2 0 {name=l96 lab=vout}
-T {L=1: leakage at ff, 70 C below starving current} 940 140 0 0 0.2 0.2 {}
+T {L=1.5: trips at the mirror level at every corner} 940 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 320 0 0 {name=MN5 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 920 290 2 0 {name=l97 lab=n1}
 C {devices/lab_pin.sym} 920 350 2 0 {name=l98 lab=starve}
