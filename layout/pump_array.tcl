@@ -389,6 +389,11 @@ proc junction {area perimeter reverse} {
 set well_width [expr {$island_right - $island_left}]
 set well_area [expr {$well_width * 2.0 * $island_half}]
 set well_perimeter [expr {2.0 * ($well_width + 2.0 * $island_half)}]
+# The wells bench puts the kit diode back from these.
+set file [open pump_wells.txt w]
+puts $file "well_area_um2 = $well_area"
+puts $file "well_perimeter_um = $well_perimeter"
+close $file
 
 set file [open pump_flat.spice]
 set lines [split [read $file] \n]
