@@ -1,6 +1,7 @@
 wells regulation run: whole harvest pump from a held preset output, range pin and load switched once
 * The bench writes supply, range_from, range_to, iload_from, iload_to,
-* hold_cycles, switch_cycles, cycles and the saved vectors ahead of this deck.
+* hold_cycles, switch_cycles, cycles, steps_per_period and the saved vectors
+* ahead of this deck.
 .param ibias_osc=25n ibias_cmp=10n
 .param preset_v={vref-2m}
 .param period={1e-5 - 9e-6*range_from}
@@ -8,7 +9,7 @@ wells regulation run: whole harvest pump from a held preset output, range pin an
 .param thold={hold_cycles*period}
 .param tswitch={thold + switch_cycles*period}
 .param tstop={tswitch + cycles*period_after}
-.param max_step={min(period, period_after)/500}
+.param max_step={min(period, period_after)/steps_per_period}
 .csparam thold={thold}
 .csparam tswitch={tswitch}
 .csparam tstop={tstop}
