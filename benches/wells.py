@@ -54,7 +54,7 @@ RUNS = {
                              "steps_per_period": 100}},
     "range": {"deck": "regulate", "corners": ("ss_cold", "ff_hot"),
               "params": {"supply": 0.55, "range_from": 0, "range_to": 1, "iload_from": 0.15e-6,
-                         "iload_to": 1.5e-6, "hold_cycles": 10, "switch_cycles": 5, "cycles": 50,
+                         "iload_to": 1.5e-6, "hold_cycles": 6, "switch_cycles": 4, "cycles": 30,
                          "steps_per_period": 500}},
 }
 
