@@ -78,11 +78,11 @@ def read_wells(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
-        name, equals, value = line.partition("=")
+        name, _, value = line.partition("=")
         try:
-            values[name.strip()] = float(value) if equals else math.nan
+            values[name.strip()] = float(value)
         except ValueError:
-            values[name.strip()] = math.nan
+            raise BenchError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
         if not math.isfinite(values[name.strip()]):
             raise BenchError(f"{path}:{number}: unreadable line {line.strip()!r}")
     try:
@@ -195,9 +195,9 @@ def with_diodes(text, area, perimeter):
 # ngspice 45 aborts a transient ("timestep too small") once a junction on this
 # card passes half of its sidewall potential in forward bias, while the bottom
 # wall passes. The sidewall is therefore moved onto a card of its own, in the
-# bottom wall's place, with eg and xti times n because ngspice scales a
-# sidewall's saturation current with an emission coefficient of 1. The
-# junction run checks the pair against the kit card at every corner.
+# bottom wall's place, with eg and xti times n because ngspice's temperature
+# law for a sidewall's saturation current takes an emission coefficient of 1.
+# The junction run checks the pair against the kit card at every corner.
 def card_parameters(text):
     """Parameters of a one-model card, in order, as written."""
     body = re.sub(r";[^\n]*", "", text)

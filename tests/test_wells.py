@@ -276,6 +276,15 @@ def test_combined_header_gets_the_corner_factors(tmp_path):
     assert lines[-1].startswith(f".model {wells.SIDEWALL} d ")
 
 
+def test_ngspice_header_keeps_its_own_corner_factors(tmp_path):
+    tech = kit(tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tech}/ngspice/corners/ff.spice\n")
+    lines = wells.diode_lines(header, "ff")
+    assert not any(line.startswith(".param") for line in lines)
+    assert f".include {tech}/ngspice/{wells.DIODE_CARD}" in lines
+
+
 def test_header_of_another_corner_fails(tmp_path):
     tech = kit(tmp_path)
     header = tmp_path / "header.spice"
