@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and
-reviewed again after the first cut's sign-off run (R18 to R25). Each finding below gives the failing
+reviewed again after the first cut's sign-off run (R18 to R25) and once more after every locked
+row was met on the built design (R26 to R31). Each finding below gives the failing
 case they worked through, how serious it is, what we changed and which bench, row or test now covers it. Rows are those of ``signoff/pump.toml`` and its locked limits;
 an open item is listed in ``signoff/pending``.
 
@@ -216,6 +217,61 @@ an open item is listed in ``signoff/pending``.
      - Every whole-IP run takes its maximum step as a five-hundredth of the period. The difference
        against 2 ns was measured once and is recorded in the failure notes.
      - The recorded comparison; CI time.
+   * - R26
+     - At every dead time, while both plates are low, vout fell 13.5 to 14.6 mV for 20 to 40 ns, and
+       the worst-output rows read that dip. The falling phase drags ten p-wells about 0.5 V down, and
+       each couples into vout through its 0.3 pF junction to the deep n-well, which was tied to vout.
+     - serious
+     - The deep n-well is its own net (``dnw``), held at vout through a res_high_po resistor with
+       15 pF of MOS decoupling, drawn in the array's decoupling strip. The regulation bench prints
+       the dip.
+     - Rows ``dead_time_dip_hi`` and ``dead_time_dip_lo``, ``hi_load_margin`` and
+       ``lo_load_margin``; tests ``test_dip_*``.
+   * - R27
+     - A PMOS header on the drivers' supply gated from vout would take 15 to 35 pC from the output at
+       every stop, several packets, and turn the loop into a relaxation oscillation.
+     - serious
+     - No gating at stop was added in this round. Any gating that a later round adds takes at most
+       1 pC from vout per stop.
+     - Not covered yet: the idle-current work that would add gating is open.
+   * - R28
+     - With the drivers' supply cut, the frozen-high plate would lose its charge in about 15 us at
+       ff_hot, and each release would first recharge a plate.
+     - serious
+     - The drivers are unchanged in this round, so the frozen-high plate keeps its path to vin and
+       the stop stays a phase state.
+     - Not covered yet beyond the existing stop rows (``stop_edges``, ``stop_runts``,
+       ``release_runts``); the stopped-chain check of the frozen state at ff_hot is open.
+   * - R29
+     - At ff, 70 C, 0.65 V the stopped chain draws 9.53 uA: about 1 uA in the halted ring's ratioed
+       stages and nearly all the rest in the pull-up of the driver whose plate is frozen low.
+     - serious
+     - Open. The idle budget at ff_hot, a ring that draws no static current when halted and the
+       drivers' leakage are the next round's work.
+     - Not covered yet; listed in ``signoff/pending``.
+   * - R30
+     - Between crossings the 5T's output rests about 0.3 V from balance, and that node needs about
+       1 us to return, whatever stage follows it. A stage fast enough to help would also see the
+       dip and could undo a stop.
+     - serious
+     - A fourth design round tried clamps and readout stages referred to the mirror's gate node,
+       positive feedback and current comparison (``doc/failures.rst``). None held the trip,
+       offset and current rows together; a resized mirror and first inverter now hold the offset
+       row at every corner. The delay rows carry four rounds' records as out of reach, with the
+       gm-limited analysis. The comparator was shown immune to a 15 mV, 40 ns dip after a stop.
+     - Rows ``cmp_offset``, ``cmp_trip_level``, ``cmp_current_*``, ``cmp_toggles_hi`` and
+       ``cmp_toggles_lo``; the benches ``cmp_ramp``, ``cmp_delay`` and ``cmp_dip``.
+   * - R31
+     - Without the well coupling a probe still dipped 4.3 mV, so a 5 mV budget would leave almost
+       nothing for the wells, and a well filtered over the half period would lag vout by about
+       0.3 V in the ff_hot start-up and forward-bias the wells.
+     - serious
+     - The residual was traced by probe reruns before the fix was chosen (``doc/failures.rst``):
+       mostly the output diodes' own gate coupling to vout. The well filter's time constant is about
+       1 us, set by the dip, and the dip budget is 6 mV. The wells bench replaces every linear
+       well capacitor with the kit's conducting junction and runs start-up, the unloaded run and a
+       range change.
+     - Rows ``dead_time_dip_hi`` and ``dead_time_dip_lo``; the ``wells`` bench and its rows.
 
 The stacked MIM units of the pump array (a cap_mim_m3_2 on every cap_mim_m3_1 unit) came after the
 second review, to hold the array within the area budget with the larger stage capacitance of R22.
