@@ -96,6 +96,44 @@ only the comparator's 42 nA draws the 100 pF down, so the output takes about 200
 its 1.32 V peak back to vref. Fix: the run is 900 cycles long, which holds three restarts after the
 first.
 
+Dead-time dip and the deep n-well
+---------------------------------
+
+**The dip starts on the falling edge, not in the dead time.**
+Symptom: the first dip figure, taken from vout at the instant both plates were below 10 % of vin,
+read 3.3 mV at tt in high range, where the worst output sat 14.3 mV below the level before the
+edge. Cause: read off the regulation trace at the worst instant, vout falls with the falling
+plate, from 1.2288 to 1.2144 V over its 15 ns edge, and only 0.2 mV more in the dead time itself.
+Fix: the dip is taken from the instant the falling plate leaves 90 % of vin; it then reads
+14.3 mV (signoff sim regulate at tt, high range, 0.55 V, 1.5 uA).
+
+**What remains of the dip without the wells.**
+Probe reruns of the tt regulation deck (high range, 0.55 V, 1.5 uA, 40 cycles, worst of the last
+20, the run's own run.sp with a .spiceinit in hsa mode), each cutting one more path in the
+extracted array:
+- all twenty p-well capacitors to the deep n-well at 1 fF: 4.16 mV, lowest output 1.2238 V;
+- and the output diodes' vout-side drain junctions set to zero area: 3.76 mV;
+- and the metal coupling of na[9] and nb[9] to vout (130 fF each) at 1 fF: 3.12 mV, 1.2248 V.
+Read off the last run's worst dip, vout steps down 2.7 mV during the 15 ns falling edge and droops
+0.4 mV more over the 26 ns of dead time, which is the 1.5 uA load on 100 pF. The step is the
+output diode's own gate (its anode, na[9] or nb[9]) falling 0.52 V and coupling to its source
+(vout) through overlap and channel, about 0.5 pF. So of the 4.2 mV without the wells, the output
+diode's gate coupling gives about 2.7 mV, the metal beside it 0.6 mV, the drain junction 0.4 mV
+and the load 0.4 to 0.6 mV. None of these depends on the deep n-well, so they stay after the
+well is filtered, and the filter's budget is what is left of 6 mV.
+
+**Loop delays read half a period short.**
+Symptom: with the deep n-well filtered, the low-range stop delay at tt read -1.29 us (the dnw
+branch's ``signoff sim regulate --corner tt --at high_range=0 --at iload=0.15u``), which a row
+with a lone maximum cannot judge. Cause: the loop delays were taken from the running mean of vout
+over the period before each instant, which crosses vref half a period after the ramp it smooths:
+5 us late in low range and 0.5 us late in high range. The stop decision in low range comes within
+those 5 us. Fix: the running mean is stamped at the middle of its period. Every loop delay now
+reads about half a period longer than in earlier runs, which moves the high-range loop rows further
+from their 1.0 us limit.
+
+@@DNW@@
+
 Pump array layout
 -----------------
 
@@ -347,6 +385,65 @@ are identical devices, and the trip of a 0.42 um lvt PMOS moves from about 0.7 V
 these held every row, and the first-cut comparator stays. ``cmp_offset`` and the regulation bench
 were not run, since no variant held the comparator rows at tt.
 
+**Fourth design round.**
+This round kept the 5T output near the mirror's gate node (``mir``) instead of clamping it to a
+follower's level. Each variant was run on signoff's own decks at tt in high range unless named,
+and the offsets through ``signoff sim ... cmp_offset --samples 30``. Figures are stop/release on
+the ramp, then on the step, with the trip and the current from vout (stop/run state).
+
+- A symmetric NMOS clamp pair (diodes on the output and on ``mir``, one tail): with 4 units the
+  ramp read -0.03/18.0 us and the trip fell to 1.2274 V; with 6 units 1.2146 V and no step edges.
+- The clamp with an NMOS readout into a new node: 1.31/1.59 and 1.10/1.12 us at 52/51 nA; with a
+  cross-coupled pair added, 1.86/1.58 us at 57 nA.
+- The clamp with a PMOS readout of the output against ``mir``: 1.50/1.59 and 0.93/1.18 us, 56 nA.
+- A mirror-referenced current comparison in place of the first inverter: 0.99/0.99 and
+  0.59/0.60 us, but 91/112 nA; within the budget (a 0.42/1.5 readout) 1.05/1.84 us and 51.8 nA at
+  ff_hot. On a 2.9/9 mirror the offsets held, but 55 to 62 nA at ff_hot, since the 0.42 um PMOS
+  lies in another width bin than the mirror.
+- Unreferenced clamps (an lvt PMOS diode from the output into the tail, an lvt NMOS follower from
+  vout): 0.69/1.24 us, but the trip moved to 1.2593 V at ss_cold and to 1.021 V at ff_hot.
+- A run clamp referred to ``mir`` by a replica: 0.49/2.40 us, trip 1.2422 V at tt and 1.2320 V at
+  ff_hot. With replica clamps on both sides and a native follower: 3.19/2.33 us, trip 1.2552 V,
+  because about 1 nA of clamp current at balance leaves a first-stage gain of about 6, so the next
+  stage's trip error reaches the input.
+- A matched second stage referred to ``mir`` (0.42/4): trip 1.2505 to 1.2512 V at every corner,
+  1.36/1.68 us, 56 nA at ff_hot. An NMOS-pair second stage on the output and ``mir``: 1.56/1.38 us.
+- A grid of mirror L (6, 7.5, 9 um) against the first inverter's PMOS L (1, 1.5, 2 um).
+
+Fix: the mirror is 2.9/7.5 and the first inverter's PMOS 0.42/1.5, the fastest point of the grid
+that holds the offset at every corner. The first cut's offset at ff_hot was a mean shift as much as
+spread (mean -2.2 mV, sigma 3.7 mV in low range), because its inverter tripped 0.1 to 0.2 V above
+the mirror node and left the pair and the load at unequal drain voltages. The trip, current and
+offset rows now hold at every corner in both ranges (worst 3 sigma 9.34 mV, ss_cold, low range).
+The delay rows still miss: 1.19/1.38 us on the ramp and 0.77/0.90 us on the step at tt, and
+1.57/1.63 us worst on the ramp.
+
+**The ramp delay is gm-limited.**
+At tt in high range each side of the pair carries 16.5 nA (gm = 0.40 uS), so a 15 mV/us ramp
+brings 6.0 nA/us into the 5T output, whose node is 8.2 fF (from a gain of 75 and a -3 dB point at
+103 kHz in the noise bench's AC run). That node rests about 0.38 V from its trip, so it needs
+sqrt(2 C dV/(gm S)) = 1.02 us, and the mirror node (102 fF on 0.29 uS, 350 ns) adds about 0.18 us:
+1.20 us against 1.19 us measured (0.97 against 0.973 us at ff_hot). To reach 0.4 us the node must
+rest within about 18 mV of its trip. A weak-inversion clamp changes its current e-fold per about
+41 mV, so it cannot hold that distance without some 3 nA at balance, which drops the first stage's
+gain to about 5 and lets the next stage's mismatch break the offset row. Raising gm instead would
+take roughly 200 nA of tail, against the 50 nA from vout of which the stop state already uses 45 to
+48.5 nA. The step rows share the floor: 10 nA at 25 mV of overdrive moves 8.2 fF through 0.38 V in
+0.31 us before the mirror's lag. The six delay rows carry the four rounds as out of reach.
+
+**Dip immunity comes from the comparator's slowness.**
+The dip bench places a 15 mV, 40 ns dip 0 to 400 ns after the stop decision on the ramp. At every
+corner in both ranges stop rose once and never fell (``signoff sim ... cmp_dip``). At ff_hot in
+high range, the tightest case, the dip takes vout 1.8 mV below vref for about 35 ns and moves the
+5T output by 14 mV, while the first inverter's output keeps rising. The immunity is the low gain
+bandwidth of the 5T, not a hysteresis of its own.
+
+**Comparator bench slips.**
+The first dip deck raised vout instead of dipping it (the sign of its series source), and
+ngspice's ``vector(10)`` holds 0 to 9, not zeros; both gave false edges. In the noise deck,
+``.param`` values are not visible in ``.control``, ``meas`` does not run on noise plots and
+vectors belong to one plot, so the deck uses ``.csparam``, ``set`` variables and indexing.
+
 Model
 -----
 
@@ -405,4 +502,16 @@ sign-off corners pair the two so that they partly cancel. Fix: none yet; the cas
 Symptom: 5.0 ns in low range at 0.55 V, and -245.9 ns in high range at 0.65 V with the passives
 low, where one plate crossed 10 % of vin about 280 ns before its edge (``make crossings``). Cause:
 at 0.55 V the dead time of at most 29.8 ns leaves the plate edges less than 10 ns; the early
-crossing is not explained yet. Fix: none yet; listed in ``signoff/pending``.
+crossing is explained in the next note. Fix: none yet for the low-range gap; it stays listed in
+``signoff/pending``.
+
+**Negative plate gap at ff, 70 C, 0.65 V with the passives low.**
+Symptom: the dead-time bench read -246.8 ns in high range there (``signoff sim
+benches/crossings.toml deadtime --corner ff_hot_passives_low --at vdd=0.65 --at high_range=1``),
+with a 287 ns rise. Cause: read off a probe copy of the deck with a sense source in each plate
+line, the low plate rises to 0.137 V (21 % of vin) for about 5 ns just after the other plate
+rises, because that plate's transfer current (about 5 mA at its peak) returns through the low
+plate's 600 um pull-down. At this crossing the ring runs at 1377 kHz with one phase high for only
+245 ns of its 726 ns period, so that bump fell within a quarter of the deck's nominal 1 us period
+before the handover, where the bench searched for the rising plate's 10 % crossing. Fix: the bench
+searches the rising plate from the falling plate's 90 % crossing; it now reads 34.8 ns there.
