@@ -5,7 +5,8 @@ regulate: whole harvest pump from a held preset output, 100 counted clock cycles
 .param cycles=100 hold_cycles=20
 .param period={1e-5 - 9e-6*high_range}
 .param thold={hold_cycles*period}
-.param max_step={period/500}
+.param steps=500
+.param max_step={period/steps}
 .csparam cycles={cycles}
 .csparam period={period}
 .csparam thold={thold}

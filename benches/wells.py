@@ -40,9 +40,10 @@ class BenchError(RuntimeError):
 # Each run keeps its own supply, range and load, whatever the corner's supply.
 # tt bears on nothing here that ss_cold and ff_hot do not bound, so it runs
 # nothing but the netlist and junction checks.
-# The unloaded run restarts at about 211 and 429 us at ff_hot, and its peak
-# follows each restart by about 14 us, so 430 cycles hold two restarts and both
-# peaks. The pump is stopped for most of it, so its step is a hundredth of the
+# The unloaded run restarts about every 260 us at ff_hot, first at about
+# 229 us, and its peak follows each restart by about 14 us. The trace starts
+# after the first pause has begun, so 780 cycles hold two whole pauses and the
+# peaks after them. The pump is stopped for most of it, so its step is a hundredth of the
 # period: against a five-hundredth this moved the peak by 0.01 mV and the
 # forward bias up by 5 mV, in a fifth of the time.
 RUNS = {
@@ -50,7 +51,7 @@ RUNS = {
                 "params": {"supply": 0.55, "tstop": 150e-6}},
     "overshoot": {"deck": "regulate", "corners": ("ff_hot",),
                   "params": {"supply": 0.65, "range_from": 1, "range_to": 1, "iload_from": 0,
-                             "iload_to": 0, "hold_cycles": 20, "switch_cycles": 0, "cycles": 430,
+                             "iload_to": 0, "hold_cycles": 20, "switch_cycles": 0, "cycles": 780,
                              "steps_per_period": 100}},
     "range": {"deck": "regulate", "corners": ("ss_cold", "ff_hot"),
               "params": {"supply": 0.55, "range_from": 0, "range_to": 1, "iload_from": 0.15e-6,
