@@ -350,5 +350,46 @@ The output current against the held vout is drawn by ``doc/plots/iout.py`` from 
 Noise
 -----
 
-No noise figure is given. ngspice has no periodic noise analysis, so a figure for this clocked
-circuit could only be an estimate from ``.noise``, and none was run.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the only noise
+figure is an estimate from ``.noise``. The comparator bench ``cmp_noise`` holds vout at the 5T's
+balanced point, finds the comparator's own bandwidth as the -3 dB point of the gain from vout to
+the 5T output in an AC run, and integrates the input-referred noise from 1 Hz to that point, with
+the sparse solver (KLU stops ``.noise`` in this ngspice). The figures below are from ``signoff sim
+signoff/pump.toml cmp_noise --corner C --samples 0 --at high_range=R``, run before the sign-off
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Bandwidth (kHz)
+     - Input-referred noise (uV rms)
+   * - tt
+     - high
+     - 103.0
+     - 129.7
+   * - tt
+     - low
+     - 42.0
+     - 134.2
+   * - ss_cold
+     - high
+     - 107.4
+     - 126.7
+   * - ss_cold
+     - low
+     - 33.2
+     - 109.2
+   * - ff_hot
+     - high
+     - 116.6
+     - 155.5
+   * - ff_hot
+     - low
+     - 54.2
+     - 173.1
+
+Flicker noise dominates (about 7 uV per root Hz at 1 Hz), so the figure depends on the 1 Hz lower
+limit. As an estimate of the trip's spread it is under 0.2 mV rms, small against the 3 sigma
+offset of about 9 mV and the 4 to 5 mV dead-time dip.

@@ -6,7 +6,7 @@ The range pin selects a trickle mode (100 kHz clock, 0.15 uA) or a high-current 
 1.5 uA). The clock chain runs from the input and the comparator from the output. The pump is two
 interleaved chains of nine diode-connected nfet_01v8_lvt stages on cap_mim_m3_1, with a cap_mim_m3_2
 stacked on every unit, each diode in its own p-well with the well switched to its source, all inside
-one deep n-well tied to the output.
+one deep n-well held at the output through a poly resistor.
 
 ```
  ibias_osc  range                                           vref  ibias_cmp  range
@@ -128,9 +128,16 @@ reservoir the IP needs.
   phase on metal3 and metal5, and no metal runs under a bottom plate.
 - **Layout.** `layout/pump_array.tcl` places the kit's device cells in Magic from the sizing flow's
   output: chains A and B alike, every diode in its own p-well with its two bulk switches, one deep
-  n-well tied to vout by a contacted n-well ring, and MOS decoupling of vin beside the capacitors.
-  Magic extracts no well junction as a device, so the script writes each p-well's capacitance to
-  the deep n-well into the simulated netlist at the kit diode's value at tt (see `doc/failures.rst`).
+  n-well with a contacted n-well ring, and MOS decoupling of vin beside the capacitors. Magic
+  extracts no well junction as a device, so the script writes each p-well's capacitance to the deep
+  n-well into the simulated netlist at the kit diode's value at tt (see `doc/failures.rst`).
+- **Deep n-well.** The deep n-well is a net of its own (`dnw`, a port of `pump_array`), tied to vout
+  through a res_high_po_0p35 of 45 um (about 51 kohm) and decoupled to vss by 15 pF of long-channel
+  nfet_01v8_lvt, both drawn in the decoupling strip. With the deep n-well's own 4.9 pF the node's
+  time constant is about 1 us. It follows the output's DC level within 41 uV at ff_hot, while the
+  charge that the falling phase drags out of ten p-wells at every dead time lands on the well node
+  rather than on vout. The `wells` bench shows every p-well reverse-biased or below 0.4 V of forward
+  bias with the kit's junction in place of the linear capacitance.
 - **Clock.** A five-stage current-starved ring switched between ranges by repeated mirror legs (one
   fixed and eleven switched). It halts at its last stage, held by keepers, and the stop latch sets
   only once that stage has settled, so the ring freezes in a normal phase state and a release
@@ -138,9 +145,11 @@ reservoir the IP needs.
   at the plates with the real pump load.
 - **Drivers.** Four tapered lvt inverters, PMOS at L = 0.5 um and NMOS at L = 0.35 um, skewed toward
   the pull-up, with a last stage of 1920/600 um.
-- **Comparator.** A five-transistor stage with the mirror diode on the vref side, a starved output
-  stage and a supply-valid gate that holds stop low below 0.8 to 1.0 V (by corner), with its tail
-  switched by range.
+- **Comparator.** A five-transistor stage with the mirror diode on the vref side (mirror 2.9/7.5,
+  pair 2/8), a starved output stage whose first PMOS (0.42/1.5) trips at the mirror node's level at
+  every corner, and a supply-valid gate that holds stop low below 0.8 to 1.0 V (by corner), with its
+  tail switched by range. Its ramp delay is set by the pair's gm at the 50 nA that the output
+  allows, and four design rounds are recorded in `doc/failures.rst`.
 - **Model.** `model/harvest_pump.sv` is a real-number model of the pump, equations (2) to (6) of
   Tokuda and Tanzawa with n V_T, the measured plate swing and conduction share, and the
   comparator's current. `model/model_bench.py` takes its 13 parameters at each corner from a clock
@@ -190,7 +199,7 @@ Three planted faults are patches in `tests/faults/` that signoff applies to a co
 |---|---|---|
 | `comparator_inputs_swapped` | vout and vref exchanged on the input pair | `function_typ` |
 | `stage_wrong_phase` | chain A's second capacitor on phi1, in schematic and layout alike | `model_hi`: the transistors' current drops while the model's parameters do not (32.4 to 60.4 % off across the corners in the clean-clone run of `.ci/run`) |
-| `dnw_tie_missing` | the deep n-well ring's tie to vout left out of the layout script | LVS of `pump_array` |
+| `dnw_tie_missing` | the deep n-well ring's tie to its resistor and decoupling left out of the layout script | LVS of `pump_array` |
 
 ## Documents
 
