@@ -67,11 +67,11 @@ crossing-blocks: netlist layout
 
 # The whole IP at the crossings, all corners at once, one run at a time each:
 # the two loaded regulation rows at the crossing's supply, the unloaded one at
-# 0.65 V, and start-up. cycles and preset_v are named so that the rows' longer
-# variants are not run again.
+# 0.65 V, and start-up. cycles, preset_v and steps are named so that the rows'
+# longer variants are not run again.
 IP_CROSSINGS := ss_hot_low:0.55 ff_cold_low:0.55 ff_hot_low:0.55 ss_cold_passives_high:0.55 \
   ff_hot_passives_low:0.65
-REGULATE_AT := --at cycles=100 --at preset_v=1.248
+REGULATE_AT := --at cycles=100 --at preset_v=1.248 --at steps=500
 crossing-ip: netlist layout
 	@mkdir -p build/crossings
 	@rm -f build/crossings/*.ip.failed
