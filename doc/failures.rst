@@ -132,7 +132,39 @@ those 5 us. Fix: the running mean is stamped at the middle of its period. Every 
 reads about half a period longer than in earlier runs, which moves the high-range loop rows further
 from their 1.0 us limit.
 
-@@DNW@@
+**The well filter's resistor was first sized without the deep n-well's own capacitance.**
+The plan's 67 kohm and 15 pF assumed the decoupling alone on the well node, but the extraction puts
+4.92 pF of the deep n-well to substrate there as well, so a res_high_po_0p35 of 60 um (66.8 kohm)
+would have given about 1.35 us. Fix: 45 um (50.6 kohm at tt, 54.8 kohm at ff_hot) with 15.35 pF of
+long-channel nfet at 1.25 V, 20.3 pF in all, 1.03 us. The well node's leakage at ff_hot is 0.75 nA
+(kit diodes and the MOS capacitor, a probe deck), 41 uV across the resistor.
+
+**Start-up at ss_cold 4 us slower with the well tie.**
+Symptom: ``startup`` at ss_cold read 71.7 us against 67.9 us before (``signoff sim ... startup
+--corner ss_cold --at vdd=0.55``), within the 85 us margin row. Cause, estimated and not checked
+against a run: the well node's 15 pF now charges from vout during the rise. The well node lags vout
+by up to 102 mV at ss_cold and 138 mV at ff_hot during start-up (probe copies of the deck), and by
+up to 67 mV in regulation at tt.
+
+**Driver ratio at ss_cold below its row after the well tie.**
+Symptom: with the deep n-well on its own net, ``driver_ratio_cold`` read 89.63 % against at least
+90 % (``signoff sim signoff/pump.toml driver --corner ss_cold --at vdd=0.55``, 40 cycles), where the
+tree before read 92.61 %. Cause: not found. Probe copies of the deck showed the figure moving by
+2 % between netlists that are the same circuit (the well net joined to vout by a 0 V source
+against merged into it), and halving the step moved the earlier tree's figure from 92.6 to 93.5 %,
+so the bench is not settled at 40 cycles. The held-output pump current with the whole clock chain
+(``pump_current``) is unchanged at 2.651 uA. Fix: the row runs 80 cycles, which read 90.31 % here
+and 93.96 % on the earlier tree (2.540 against 2.614 uA on the drivers, 2.813 against 2.782 uA on
+ideal edges). The row holds by 0.3 points, so it is the one to watch when the drivers change.
+
+**Unloaded runs too short for three restarts.**
+Symptom: with the well's decoupling on the output, the unloaded run at ff_hot restarts about every
+260 us instead of 200 us, since the well node's 20 pF adds to the 100 pF at low frequency, so 900
+cycles would hold only two counted restarts. Fix: the unloaded rows run 1100 cycles at a hundredth
+of the period a step. The wells bench compared the two steps on the same window: 2 ns gave a peak
+of 1.32872 V and 10 ns 1.32871 V. The 1100-cycle run reads 4 restarts and a peak of 1.3316 V at
+ff_hot (``signoff sim signoff/pump.toml regulate --corner ff_hot --at vdd=0.65 --at iload=0
+--at cycles=1100 --at steps=100``).
 
 Pump array layout
 -----------------
@@ -443,6 +475,31 @@ The first dip deck raised vout instead of dipping it (the sign of its series sou
 ngspice's ``vector(10)`` holds 0 to 9, not zeros; both gave false edges. In the noise deck,
 ``.param`` values are not visible in ``.control``, ``meas`` does not run on noise plots and
 vectors belong to one plot, so the deck uses ``.csparam``, ``set`` variables and indexing.
+
+Wells
+-----
+
+The wells bench (``benches/wells.py``) replaces each linear p-well capacitor of the drawn array's
+netlist with the kit's junction and runs start-up, the unloaded run and a range change.
+
+**The kit's pw2dn_noresistor card stops ngspice.**
+Symptom: the ss_cold start-up stopped with "Timestep too small" at 9.92 us. Cause: ngspice 45 aborts
+once the card's sidewall junction passes half its sidewall potential in forward bias; a lone diode
+on a slow ramp failed at 0, 27, 30 and 70 C, the bottom wall alone passed and the sidewall alone
+failed. Tried in probe decks: Gear integration, ``itl4=100``, looser ``abstol`` and ``chgtol``,
+``gmin=1e-10``. Fix: the area part stays on the kit card with ``pj=0``, and the kit's own sidewall
+parameters move onto a second card in the bottom wall's place, which converges. The bench checks
+the pair against the kit card at every corner and fails beyond 0.1 %.
+
+**The first split card was off in forward current with temperature.**
+Symptom: -2.7 % at 0 C and +4.2 % at 70 C against the kit card, exact at 30 C. Cause: ngspice's
+temperature law for the sidewall saturation current uses an emission coefficient of one. Fix: eg
+and xti are multiplied by n on the second card, which then matches to five or six digits. Currents
+below 1 nA are not compared, since the second diode's own gmin shows at 14 pA.
+
+**The first unloaded run was slow.**
+Symptom: 600 cycles at a five-hundredth of the period took 897 s. Fix: a hundredth of the period,
+and as few cycles as hold two whole pauses.
 
 Model
 -----
