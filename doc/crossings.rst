@@ -1,18 +1,93 @@
 Crossings
 =========
 
-The sign-off corners pair slow with cold and fast with hot. We ran every block bench once more at
-the crossings that the specification's ranges allow: ss at 70 C and ff at 0 C, each at 0.55 and
-0.65 V, ff at 70 C with 0.55 V, ss at 0 C with 0.65 V, and the passives against the transistors
-(ss with res and cap high, ff with them low). The corners are defined in
-``benches/crossings.toml``, which includes ``signoff/pump.toml`` and adds nothing to CI.
+The sign-off corners pair slow with cold and fast with hot. We ran the whole IP and every block
+bench once more at the crossings that the specification's ranges allow: ss at 70 C and ff at 0 C,
+ff at 70 C with 0.55 V, ss at 0 C with 0.65 V, and the passives against the transistors (ss with
+res and cap high, ff with them low). The corners are defined in ``benches/crossings.toml``, which
+includes ``signoff/pump.toml`` and adds nothing to CI. ``make crossings`` runs both parts
+(``make crossing-ip`` and ``make crossing-blocks``).
 
-The figures below come from one run of ``make crossings`` on the final tree (stacked MIM array of
-43.2 pF a stage, first-cut comparator). To share the cores, the eight corners were run as four
+Whole IP
+--------
+
+``make crossing-ip`` runs, at each of five crossings, the high-range load row (1.5 uA) and the
+low-range load row (0.15 uA) at the crossing's supply, the unloaded high-range row at 0.65 V, and
+start-up, each for 100 counted cycles from the preset as in CI. The figures below come from one
+run of it on the final tree (deep n-well held at vout through its resistor, fourth-round
+comparator), with the five corners run side by side, one thread each. Every figure is on the
+extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - High range, lowest / mean (V)
+     - Low range, lowest (V)
+     - Unloaded, highest (V)
+     - Dip, high / low (mV)
+     - Loop, high, stop / release (us)
+     - Loop, low, stop / release (us)
+     - Start-up (us)
+   * - ss, 70 C, 0.55 V
+     - 1.2262 / 1.2695
+     - 1.2374
+     - 1.3405
+     - 4.49 / 3.27
+     - 1.05 / 1.92
+     - 3.94 / 7.82
+     - 26.8
+   * - ff, 0 C, 0.55 V
+     - 1.2263 / 1.2628
+     - 1.2364
+     - 1.3047
+     - 3.95 / 3.13
+     - 0.77 / 1.97
+     - 3.66 / 8.61
+     - 31.0
+   * - ff, 70 C, 0.55 V
+     - 1.2240 / 1.2709
+     - 1.2307
+     - 1.3240
+     - 4.29 / 2.84
+     - 0.55 / 2.06
+     - 3.85 / 8.64
+     - 18.6
+   * - ss, 0 C, 0.55 V, passives high
+     - 1.2229 / 1.2517
+     - 1.2375
+     - 1.3127
+     - 4.42 / 3.66
+     - 2.37 / 2.37
+     - 8.12 / 8.64
+     - 71.6
+   * - ff, 70 C, 0.65 V, passives low
+     - 1.2221 / 1.2768
+     - 1.2301
+     - 1.3116
+     - 4.93 / 3.18
+     - 0.43 / 2.09
+     - 3.93 / 8.53
+     - 13.8
+
+Every locked row holds at every crossing: the lowest output at full load is at least 1.2221 V in
+high range and 1.2301 V in low range, the unloaded output at most 1.3405 V, and start-up at most
+71.6 us. The margin rows (at least 1.22 V), the dip rows (at most 6 mV) and the rows of decisions
+per crossing (one at every crossing) hold too. The high-range loop release (1.92 to 2.37 us) and
+the stop at ss, 70 C (1.05 us) and at ss, 0 C with the passives high (2.37 us) miss the 1.0 us loop rows, as they do at the
+sign-off corners, where those rows are open. In low range the release takes 7.8 to 8.6 us, within
+its 10 us row.
+
+Block benches
+-------------
+
+The figures below come from one run of the block benches on an earlier tree (stacked MIM array of
+43.2 pF a stage, deep n-well tied straight to vout, first-cut comparator). They were not run again
+on the final tree, whose array and comparator have changed since. To share the cores, the eight corners were run as four
 calls of the same target, each with two of them and the layout built once beforehand::
 
     make layout
-    make -o layout -o netlist -o sizing crossings JOBS=2 CROSSINGS="ss_hot_low:0.55 ss_hot_high:0.65"
+    make -o layout -o netlist -o sizing crossing-blocks JOBS=2 CROSSINGS="ss_hot_low:0.55 ss_hot_high:0.65"
 
 and likewise for the other three pairs. The stage bench has no supply and runs at the corner's
 own; every other bench runs at the supply named with the corner. Each bench is the block's own
@@ -154,11 +229,15 @@ Misses
 - **Plate gap in low range at ff, 70 C, 0.55 V.** 5.0 ns against at least 10 ns. The dead time
   there is at most 29.8 ns, and the plate edges leave less than 10 ns of it. Not mended; listed as
   ``crossing_plate_gap``.
-- **Plate gap in high range at ff, 70 C, 0.65 V with the passives low.** The bench read -245.9 ns,
-  with a 10 to 90 % rise of 287 ns: one plate crossed 10 % of vin about 280 ns before its edge.
-  The phases never overlapped at 50 % in that run, and the held-output pump current is 17.7 uA, so
-  the early crossing is a bump on the low plate whose cause we have not found. Not mended; listed
-  as ``crossing_plate_gap``.
+- **Plate gap in high range at ff, 70 C, 0.65 V with the passives low.** The bench read -245.9 ns.
+  As the other plate rises, its transfer current (about 5 mA at its peak) returns through the low
+  plate's pull-down and lifts the low plate to 0.137 V, 21 % of vin, for about 5 ns. At this
+  crossing one phase is high for only 245 ns of a 726 ns period, so the bump fell within the
+  quarter of the nominal period before the handover in which the bench looked for the rising
+  plate's 10 % crossing. The bench now looks from the falling plate's 90 % crossing, and reads
+  34.8 ns there (``signoff sim benches/crossings.toml deadtime --corner ff_hot_passives_low
+  --samples 0 --at vdd=0.65 --at high_range=1``, on the tree with the deep n-well still tied to
+  vout). The row holds at this crossing.
 
 Rows that the crossings print but do not bind: ``chain_leakage`` (at most 0.1 uA at tt, 27 C) reads
 0.106 to 0.116 uA at 70 C on ss and 7.8 to 8.5 uA on ff, and ``driver_charge`` (at most 7.5 pC at
