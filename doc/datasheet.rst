@@ -81,10 +81,12 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures come from ``signoff run signoff/pump.toml`` on the final tree, unless named otherwise. The
+Figures come from ``signoff run signoff/pump.toml`` in one clean-clone run of ``.ci/run`` on
+commit f8ecf53, unless named otherwise. The
 clock chain and the comparator are simulated from their schematics with estimated wire loads, and
 the pump array from the netlist of its drawn layout (Magic extraction, capacitance only, with each
-p-well's junction to the deep n-well at the kit diode's value). Regulation figures are the worst
+p-well's junction to the deep n-well at the kit diode's value, and the deep n-well held at vout
+through its 51 kohm resistor with 15 pF of its own). Regulation figures are the worst
 over the last 50 of 100 clock cycles after a preset output 2 mV below vref. Corners: tt (27 C,
 0.60 V), ss_cold (0 C, 0.55 V, res and cap low) and ff_hot (70 C, 0.65 V, res and cap high); a
 figure at 0.55 V runs at that input at every corner.
@@ -100,81 +102,93 @@ figure at 0.55 V runs at that input at every corner.
      - Unit
    * - Output, mean
      - high range, corner input, 1.5 uA
-     - 1.275
-     - 1.248
-     - 1.282
+     - 1.272
+     - 1.249
+     - 1.287
      - V
    * - Output, lowest
      - high range, 0.55 V, 1.5 uA
-     - 1.214
-     - 1.209
-     - 1.211
+     - 1.226
+     - 1.223
+     - 1.224
      - V
    * - Output ripple, peak to peak
      - high range, 0.55 V, 1.5 uA
-     - 84
-     - 56
-     - 85
+     - 70
+     - 41
+     - 80
+     - mV
+   * - Dead-time dip
+     - high range, 0.55 V, 1.5 uA
+     - 4.08
+     - 4.54
+     - 4.29
      - mV
    * - Output, lowest
      - low range, 0.55 V, 0.15 uA
-     - 1.225
-     - 1.224
-     - 1.214
+     - 1.237
+     - 1.238
+     - 1.231
      - V
    * - Output ripple, peak to peak
      - low range, 0.55 V, 0.15 uA
-     - 54
-     - 57
-     - 74
+     - 38
+     - 40
+     - 59
+     - mV
+   * - Dead-time dip
+     - low range, 0.55 V, 0.15 uA
+     - 3.28
+     - 3.86
+     - 2.84
      - mV
    * - Output, highest
      - high range, 0.65 V, unloaded
-     - 1.312
-     - 1.307
-     - 1.307
+     - 1.306
+     - 1.302
+     - 1.324
      - V
    * - Output current at 1.2 V
      - high range, 0.55 V, output held
-     - 6.66
+     - 6.78
      - 2.65
-     - 12.72
+     - 12.74
      - uA
    * - Output current at 1.2 V
      - low range, 0.55 V, output held
      - 1.21
-     - 0.738
+     - 0.731
      - 1.97
      - uA
    * - Efficiency
      - high range, 0.55 V, 1.5 uA
-     - 17.3
-     - 13.1
-     - 12.3
+     - 17.5
+     - 13.0
+     - 13.2
      - %
    * - Input current
      - high range, 0.55 V, 1.5 uA
-     - 19.9
-     - 25.8
-     - 27.7
+     - 19.6
+     - 26.2
+     - 26.7
      - uA
    * - Input current
      - low range, 0.55 V, unloaded, regulated
-     - 0.286
+     - 0.274
      - not run
      - not run
      - uA
    * - Input current, stopped chain
-     - high range (low range), corner input
+     - high range (low range), corner input, earlier tree
      - 0.73 (0.14)
      - 0.52 (0.076)
      - 9.53 (8.85)
      - uA
    * - Start-up to 1.1 V
      - high range, 0.55 V, 1.5 uA, from 0 V
-     - 28.6
-     - 67.9
-     - 17.1
+     - 30.3
+     - 71.7
+     - 18.6
      - us
    * - Clock frequency
      - high range
@@ -190,25 +204,25 @@ figure at 0.55 V runs at that input at every corner.
      - kHz
    * - Comparator trip
      - high range (low range)
-     - 1.2495 (1.2504)
-     - 1.2497 (1.2506)
-     - 1.2476 (1.2474)
+     - 1.2496 (1.2505)
+     - 1.2500 (1.2508)
+     - 1.2496 (1.2486)
      - V
    * - Comparator current from vout
      - high range, stop high (low)
-     - 44.8 (36.1)
-     - 38.1 (30.1)
-     - 48.3 (39.8)
+     - 45.0 (36.3)
+     - 38.2 (30.2)
+     - 48.5 (39.6)
      - nA
    * - Comparator current from vout
      - low range, stop high (low)
-     - 17.3 (12.7)
+     - 17.4 (12.8)
      - 16.8 (12.4)
-     - 18.9 (14.7)
+     - 19.0 (14.4)
      - nA
    * - Comparator offset, mean and 3 sigma
      - 30 samples, high range (low range)
-     - -8.16 to 9.04 (-7.56 to 10.06)
+     - -6.98 to 8.11 (-6.39 to 9.12)
      - not run
      - not run
      - mV
@@ -220,9 +234,11 @@ figure at 0.55 V runs at that input at every corner.
      - um2
 
 The stopped-chain input current comes from
-``signoff sim signoff/pump.toml chain_leak --corner C --samples 0``; at ff_hot the drivers' lvt
-devices leak 8.5 uA while the ring is stopped. The comparator offset ran at tt only, where the row
-asks for it, and misses its 10 mV limit in low range. The area is that of the drawn pump array
+``signoff sim signoff/pump.toml chain_leak --corner C --samples 0`` on an earlier tree (before the
+well tie and the comparator's resizing); at ff_hot the drivers' lvt devices leak 8.5 uA while the
+ring is stopped. The comparator offset ran at tt only, where the row asks for it. The dead-time dip
+is the fall of vout from the instant the falling plate leaves 90 % of vin to its lowest point
+within the dead time and 30 ns after, worst over the last 50 cycles. The area is that of the drawn pump array
 alone; the clock chain and the comparator are not drawn.
 
 Plots
@@ -262,8 +278,8 @@ block runs at the same corner and compares the model with the transistors:
 - comparator run: the comparator's current from a held vout of 1.2 V;
 - held run: the whole IP, extracted array included, with vout held at 1.2 V.
 
-Agreement at vout = 1.2 V and 0.55 V in, from the model runs of ``make plots`` (the same bench as
-the sign-off rows, with extra held levels for the plot):
+Agreement at vout = 1.2 V and 0.55 V in, from the model runs of the clean-clone run of ``.ci/run``
+on commit f8ecf53 (the sign-off rows):
 
 .. list-table::
    :header-rows: 1
@@ -274,66 +290,66 @@ the sign-off rows, with extra held levels for the plot):
      - ff_hot
      - Source
    * - output current, high range, model / transistors (uA)
-     - 6.663 / 6.619
-     - 2.326 / 2.565
-     - 13.05 / 12.70
+     - 6.663 / 6.741
+     - 2.285 / 2.570
+     - 13.04 / 12.71
      - model, extracted array
    * - error, high range (row ``model_hi``, at most 10 %)
-     - 0.66 %
-     - 9.32 %
-     - 2.73 %
-     -
+     - 1.16 %
+     - 11.11 %
+     - 2.60 %
+     - 
    * - output current, low range, model / transistors (uA)
      - 1.176 / 1.195
-     - 0.679 / 0.732
-     - 2.005 / 1.952
+     - 0.679 / 0.718
+     - 1.975 / 1.954
      - model, extracted array
    * - error, low range (row ``model_lo``, at most 10 %)
-     - 1.60 %
-     - 7.25 %
-     - 2.72 %
-     -
+     - 1.56 %
+     - 5.35 %
+     - 1.08 %
+     - 
    * - input current, high range, model / transistors (uA)
-     - 95.1 / 88.2
-     - 48.1 / 44.8
-     - 166 / 158
+     - 95.1 / 87.9
+     - 47.7 / 44.5
+     - 166 / 157
      - model, extracted array
    * - input current, low range, model / transistors (uA)
      - 14.2 / 13.7
-     - 9.14 / 9.16
-     - 30.1 / 29.4
+     - 9.13 / 9.15
+     - 30.1 / 29.5
      - model, extracted array
    * - V_TH,eff high (low) range (V)
      - 0.281 (0.199)
-     - 0.325 (0.255)
-     - 0.215 (0.123)
+     - 0.326 (0.255)
+     - 0.215 (0.124)
      - model
    * - alpha_T high (low) range
      - 0.103 (0.103)
      - 0.114 (0.110)
-     - 0.091 (0.073)
+     - 0.092 (0.093)
      - stage run
    * - slope factor n high (low) range
      - 1.29 (1.22)
-     - 1.08 (1.22)
-     - 1.28 (1.21)
+     - 1.07 (1.22)
+     - 1.29 (1.21)
      - stage run
    * - conduction share D high (low) range
-     - 0.894 (0.990)
-     - 0.861 (0.986)
+     - 0.894 (0.991)
+     - 0.861 (0.985)
      - 0.936 (0.995)
      - clock run
    * - comparator current from vout, high (low) range (nA)
-     - 34.3 (12.7)
-     - 30.0 (12.3)
-     - 39.1 (14.8)
+     - 34.6 (12.8)
+     - 30.2 (12.4)
+     - 38.7 (14.4)
      - schematic
 
-At ss_cold the model reads 9.3 % low in high range, the closest figure to its limit. There the
-ring's duty leaves one phase high for 323 ns and the other for 504 ns, and the p-well lags the
-diode's cathode by up to 0.11 V while it conducts, which steepens the diode's switching
-characteristic (n of 1.08). The model has one diode for both half periods and no term for the well's
-lag (``doc/failures.rst``).
+At ss_cold the model reads 11.1 % low in high range, over its 10 % limit; before the deep n-well had
+its own net it read 9.3 %, and the row is open in ``signoff/pending``. There the ring's duty leaves
+one phase high for 323 ns and the other for 504 ns, and the p-well lags the diode's cathode by up to
+0.11 V while it conducts, which steepens the diode's switching characteristic (n of 1.07). The
+model has one diode for both half periods and no term for the well's lag (``doc/failures.rst``).
 
 The stretch figure, the model's regulated output in low range at 0.45 V in with 0.15 uA (parameters
 from the same block runs at 0.45 V, tt), is 1.244 V worst over the last 50 of 400 cycles
