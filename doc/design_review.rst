@@ -257,8 +257,9 @@ an open item is listed in ``signoff/pending``.
      - A fourth design round tried clamps and readout stages referred to the mirror's gate node,
        positive feedback and current comparison (``doc/failures.rst``). None held the trip,
        offset and current rows together; a resized mirror and first inverter now hold the offset
-       row at every corner. The delay rows carry four rounds' records as out of reach, with the
-       gm-limited analysis. The comparator was shown immune to a 15 mV, 40 ns dip after a stop.
+       row at every corner. The delay rows stay open in ``signoff/pending``, with four rounds'
+       records and the gm-limited analysis in the failure notes. A bench showed the comparator
+       immune to a 15 mV, 40 ns dip after a stop.
      - Rows ``cmp_offset``, ``cmp_trip_level``, ``cmp_current_*``, ``cmp_toggles_hi`` and
        ``cmp_toggles_lo``; the benches ``cmp_ramp``, ``cmp_delay`` and ``cmp_dip``.
    * - R31
@@ -271,7 +272,8 @@ an open item is listed in ``signoff/pending``.
        1 us, set by the dip, and the dip budget is 6 mV. The wells bench replaces every linear
        well capacitor with the kit's conducting junction and runs start-up, the unloaded run and a
        range change.
-     - Rows ``dead_time_dip_hi`` and ``dead_time_dip_lo``; the ``wells`` bench and its rows.
+     - Rows ``dead_time_dip_hi``, ``dead_time_dip_lo`` and ``well_forward`` (the ``wells`` bench:
+       start-up at ss_cold and ff_hot, the unloaded run and a range change under load).
 
 The stacked MIM units of the pump array (a cap_mim_m3_2 on every cap_mim_m3_1 unit) came after the
 second review, to hold the array within the area budget with the larger stage capacitance of R22.

@@ -461,7 +461,8 @@ rest within about 18 mV of its trip. A weak-inversion clamp changes its current 
 gain to about 5 and lets the next stage's mismatch break the offset row. Raising gm instead would
 take roughly 200 nA of tail, against the 50 nA from vout of which the stop state already uses 45 to
 48.5 nA. The step rows share the floor: 10 nA at 25 mV of overdrive moves 8.2 fF through 0.38 V in
-0.31 us before the mirror's lag. The six delay rows carry the four rounds as out of reach.
+0.31 us before the mirror's lag. The six delay rows stay open in ``signoff/pending`` with these
+four rounds as their record.
 
 **Dip immunity comes from the comparator's slowness.**
 The dip bench places a 15 mV, 40 ns dip 0 to 400 ns after the stop decision on the ramp. At every
