@@ -71,7 +71,8 @@ an open item is listed in ``signoff/pending``.
      - The model takes I_S and n fitted on a stage with its well switches, driven by the plates that
        the real clock chain makes on the array, the measured plate swing and conduction fraction, and
        subtracts the comparator current measured at the held vout.
-     - Rows ``model_hi`` and ``model_lo``, met at every corner (worst 9.3 %, ss_cold, high range);
+     - Rows ``model_hi`` and ``model_lo``: ``model_lo`` is met at every corner (worst 5.4 %,
+       ss_cold), ``model_hi`` reads 11.1 % at ss_cold and is open in ``signoff/pending``;
        the model bench prints the comparator current and the conduction fraction beside both
        currents; ``tests/test_model.py`` moves V_TH,eff by 10 mV and checks the current's move.
    * - R8
