@@ -13,6 +13,7 @@ DECK_PARAMETERS = ["period", "start", "cycles"]
 IDLE_GAP = 0.75  # periods without a plate edge that count as a stopped pump
 DEAD_LEVEL = 0.1  # share of vin below which a plate counts as low
 DIP_TAIL = 30e-9  # time after a dead time that still belongs to its dip
+RESTART_LEAD = 0.1  # share of a period before the first plate edge of a restart
 
 
 class FigureError(ValueError):
@@ -296,6 +297,30 @@ def toggle_figures(trace, period, cycles, window, vref, start=0.0):
     return {"cmp_toggles": float(max(counts)) if counts else float(window)}
 
 
+def restart_figures(trace, period, cycles, window, reservoir, start=0.0):
+    """Charge drawn from the supply pin in the first period of each restart
+    that begins in the window, from RESTART_LEAD of a period before its first
+    plate edge. What the reservoir behind the pin gave counts too. A window
+    with no restart prints nothing."""
+    stop = start + cycles * period
+    first = stop - window * period
+    level = 0.5 * _mean(trace, "vin", start, stop)
+    spans = idle_spans(plate_edges(trace, level), IDLE_GAP * period)
+    charges = []
+    for _, resume in spans:
+        if not first <= resume <= stop:
+            continue
+        begin = resume - RESTART_LEAD * period
+        end = min(begin + period, float(trace["time"][-1]))
+        supplied = _at(trace, "qin", end) - _at(trace, "qin", begin)
+        reservoir_gave = reservoir * (_at(trace, "vin", begin) - _at(trace, "vin", end))
+        charges.append(supplied + reservoir_gave)
+    if not charges:
+        return {}
+    return {"restart_charge_pc": 1e12 * float(np.mean(charges)),
+            "restart_charge_max_pc": 1e12 * float(max(charges))}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--trace", default="regulate.txt")
@@ -303,6 +328,7 @@ def main(argv=None):
     parser.add_argument("--window", type=int, default=50)
     parser.add_argument("--cout", type=float, default=100e-12)
     parser.add_argument("--gain", type=float, required=True)
+    parser.add_argument("--reservoir", type=float, default=10e-9)
     parser.add_argument("--preset-below-vref", type=float, default=2e-3)
     args = parser.parse_args(argv)
 
@@ -326,6 +352,7 @@ def main(argv=None):
         result.update(loop_figures(trace, period, cycles, args.window, vref, start=start))
         result.update(dip_figures(trace, period, cycles, args.window, start=start))
         result.update(toggle_figures(trace, period, cycles, args.window, vref, start=start))
+        result.update(restart_figures(trace, period, cycles, args.window, args.reservoir, start=start))
     except FigureError as error:
         print(f"regulation_figures: {error}", file=sys.stderr)
         return 1

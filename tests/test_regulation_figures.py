@@ -348,3 +348,54 @@ def test_dip_counts_the_falling_edge():
     falling = (trace["time"] > 70e-6) & (trace["time"] < 71e-6) & (within > 0.45e-6) & (within < 0.55e-6)
     trace["vout"][falling] -= 8e-3 * np.clip((within[falling] - 0.45e-6) / 10e-9, 0, 1)
     assert dip(trace)["dip_mv"] == pytest.approx(8.0, abs=0.01)
+
+
+# CHARGE PER RESTART
+# The looping trace restarts at 55.5, 75.5 and 95.5 us inside the window. A
+# steady 1 uA from the pin gives 1 pC in the first period of each restart.
+def restarting(extra=None, sag=0.0):
+    trace = looping([0.5e-6] * 5, [0.5e-6] * 5)
+    time = trace["time"]
+    charge = 1e-6 * time
+    for when, coulombs in (extra or {}).items():
+        charge = charge + np.where(time >= when, coulombs, 0.0)
+    trace["qin"] = charge
+    trace["ein"] = VIN * charge
+    for resume in (55.5e-6, 75.5e-6, 95.5e-6):
+        begin = resume - 0.1e-6
+        inside = (time >= begin) & (time < begin + 1.5e-6)
+        drop = sag * np.clip((time - begin) / 1e-6, 0.0, 1.0)
+        trace["vin"] = np.where(inside, trace["vin"] - drop, trace["vin"])
+    return trace
+
+
+def restarts(trace, reservoir=10e-9):
+    return rf.restart_figures(trace, period=1e-6, cycles=100, window=50, reservoir=reservoir)
+
+
+def test_restart_charge_of_a_steady_draw():
+    result = restarts(restarting())
+    assert result["restart_charge_pc"] == pytest.approx(1.0, rel=0.01)
+    assert result["restart_charge_max_pc"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_restart_charge_worst_and_mean():
+    result = restarts(restarting({75.6e-6: 6e-12}))
+    assert result["restart_charge_max_pc"] == pytest.approx(7.0, rel=0.01)
+    assert result["restart_charge_pc"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_restart_charge_outside_its_first_period_ignored():
+    result = restarts(restarting({77.0e-6: 6e-12}))
+    assert result["restart_charge_max_pc"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_restart_charge_counts_the_reservoir():
+    result = restarts(restarting(sag=10e-3))
+    assert result["restart_charge_pc"] == pytest.approx(101.0, rel=0.01)
+
+
+def test_no_restart_prints_no_charge():
+    trace = restarting()
+    trace["phi1"] = np.where(np.mod(trace["time"], 1e-6) < 0.5e-6, VIN, 0.0)
+    assert restarts(trace) == {}
