@@ -23,8 +23,9 @@ rstop 0 stop 10k
 * CLOCK CHAIN AND PUMP
 xring vin_chain 0 ibias range stop clk vbn ring_osc
 xphase vin_chain 0 clk vbn a1 a2 nonoverlap
-xdrive1 vin_chain 0 a1 phi1 clk_driver
-xdrive2 vin_chain 0 a2 phi2 clk_driver
+xdrive1 vin_chain 0 a1 phi1 nw clk_driver
+xdrive2 vin_chain 0 a2 phi2 nw clk_driver
+xwell vin_chain vout 0 range vbn nw driver_well
 xpump vin_chain 0 phi1 phi2 vout dnw pump_array
 vout vout 0 {vhold}
 

@@ -6,8 +6,9 @@ xring vin vss ibias_osc range stop clk vbn ring_osc
 xphase vin vss clk vbn a1 a2 nonoverlap
 
 * DRIVERS
-xdrive1 vin vss a1 phi1 clk_driver
-xdrive2 vin vss a2 phi2 clk_driver
+xdrive1 vin vss a1 phi1 nw clk_driver
+xdrive2 vin vss a2 phi2 nw clk_driver
+xwell vin vout vss range vbn nw driver_well
 
 * PUMP
 xpump vin vss phi1 phi2 vout dnw pump_array

@@ -30,8 +30,9 @@ cw_a2 a2 0 5f
 cw_vbn vbn 0 10f
 
 * DRIVERS AND PUMP
-xdrv1 vin_drv 0 a1 out1 clk_driver
-xdrv2 vin_drv 0 a2 out2 clk_driver
+xdrv1 vin_drv 0 a1 out1 nw clk_driver
+xdrv2 vin_drv 0 a2 out2 nw clk_driver
+xwell vin_drv vout 0 range vbn nw driver_well
 vphi1 out1 phi1 0
 vphi2 out2 phi2 0
 xpump vin 0 phi1 phi2 vout dnw pump_array

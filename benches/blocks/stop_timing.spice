@@ -21,8 +21,9 @@ rstop stop_src stop 10k
 ibias vin bias {ibias}
 xring vin 0 bias range stop clk vbn ring_osc
 xphase vin 0 clk vbn a1 a2 nonoverlap
-xdrive1 vin 0 a1 phi1 clk_driver
-xdrive2 vin 0 a2 phi2 clk_driver
+xdrive1 vin 0 a1 phi1 nw clk_driver
+xdrive2 vin 0 a2 phi2 nw clk_driver
+xwell vin vout 0 range vbn nw driver_well
 xpump vin 0 phi1 phi2 vout dnw pump_array
 vout vout 0 {vhold}
 

@@ -28,8 +28,9 @@ cw_clk clk 0 5f
 cw_a1 a1 0 5f
 cw_a2 a2 0 5f
 cw_vbn vbn 0 10f
-xdrive1 vin_drv 0 a1 out1 clk_driver
-xdrive2 vin_drv 0 a2 out2 clk_driver
+xdrive1 vin_drv 0 a1 out1 nw clk_driver
+xdrive2 vin_drv 0 a2 out2 nw clk_driver
+xwell vin_drv vout 0 range vbn nw driver_well
 vphi1 out1 phi1 0
 vphi2 out2 phi2 0
 
