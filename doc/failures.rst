@@ -305,6 +305,24 @@ Symptom: 79.5 % of the ideal-edge current at ss_cold (driver bench), against 97.
 PMOS pull-ups work below threshold and the plate sags 15 to 30 mV during transfer. Fix: none, since
 the rule sizes the last stage at tt; the start-up row carries the cost.
 
+**Driver wells at vout in low range starve the edges.**
+Symptom: with every driver PMOS body held at 1.25 V in low range, the dead-time bench at ss_cold read
+a dead time of 8604 ns and 4757 ns of phase overlap (limits 100 and 0 ns). Cause: the reverse body
+bias cuts the lvt PMOS current about 14 times at ss, 0 C (418 to 30 nA for one 6 um finger at
+50 mV), and the 200 pF plate edges need the whole pull-up. A pull-up fast enough for 100 ns would
+leak microamps at ff_hot. Fix: the well cell moves the drivers' well to vout only in low range and
+where a leakage sensor, one 6 um finger of the drivers held off against a nanoamp sink mirrored
+from vbn, reads the drivers leaking. It trips at ff_hot, and also at ff, 27 C and tt, 70 C in
+probe runs outside sign-off, and stays at vin at tt and ss_cold.
+
+**Shared driver well lifted by the pull-up's gate.**
+Symptom: at ss_cold in low range the dead time rose from 66.3 to 81.5 ns and the plate fall from
+30.6 to 40 ns, with the shared well 126 mV above vin just before the falling plate. Cause: the well
+was held at vin by a 1 um keeper only, and the falling driver's 1920 um pull-up gate couples into
+the well while the other driver pulls up, so the two plates' swings do not cancel. Fix: a 60 um
+lvt NMOS tie from vin, gated from vout, holds the well within -26 to +24 mV; the dead time is back
+at 65.2 ns.
+
 Comparator
 ----------
 
