@@ -18,10 +18,11 @@ mode (1 MHz clock, 1.5 uA).
     +----------------+ clk +------------+ a1 +------------+ phi1 +--------------+
     | ring_osc       |---->| nonoverlap |--->| clk_driver |----->| pump_array   |
     | starved ring,  | vbn | cross-     | a2 +------------+ phi2 | chains A, B  |--+--> vout
-    | 2 speeds, stop |---->| coupled NOR|--->| clk_driver |----->| 9 stages     |  |
-    | latch          |     +------------+    +------------+      +--------------+  |
-    +----------------+              all supplied from vin               ^ vin      |
-        ^ stop                                                                     |
+    | toggle stage,  |---->| coupled NOR|--->| clk_driver |----->| 9 stages     |  |
+    | stop latch     |  |  +------------+    +-----^------+      +--------------+  |
+    +----------------+  |                          | nw                 ^ vin      |
+        ^ stop          +--> driver_well ----------+ (range, leakage sensor)       |
+        |                        all supplied from vin                             |
         +----------------------- comparator (5T, supplied from vout) <-------------+
 
 Ports

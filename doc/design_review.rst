@@ -232,24 +232,30 @@ an open item is listed in ``signoff/pending``.
      - A PMOS header on the drivers' supply gated from vout would take 15 to 35 pC from the output at
        every stop, several packets, and turn the loop into a relaxation oscillation.
      - serious
-     - No gating at stop was added in this round. Any gating that a later round adds takes at most
-       1 pC from vout per stop.
-     - Not covered yet: the idle-current work that would add gating is open.
+     - Nothing is switched at a stop. The drivers' shared n-well is moved from vin to vout by the
+       well cell, which follows the static range pin and a leakage sensor, so its charge (about
+       7 pC at ff_hot, read from a probe run) is paid once at a change to low range.
+     - The stop rows (``stop_edges``, ``stop_runts``, ``release_runts``) and the regulation bench's
+       charge per restart (``restart_charge_pc``); ``lo_idle_all``.
    * - R28
      - With the drivers' supply cut, the frozen-high plate would lose its charge in about 15 us at
        ff_hot, and each release would first recharge a plate.
      - serious
-     - The drivers are unchanged in this round, so the frozen-high plate keeps its path to vin and
-       the stop stays a phase state.
-     - Not covered yet beyond the existing stop rows (``stop_edges``, ``stop_runts``,
-       ``release_runts``); the stopped-chain check of the frozen state at ff_hot is open.
+     - The drivers' supply is never cut, so the frozen-high plate keeps its pull-up to vin and the
+       stop stays a phase state. The stopped-chain bench holds the chain stopped for 105 us.
+     - Row ``frozen_state`` (the ``chain_leak`` bench, both ranges, every corner) and the
+       regulation bench's ``restart_charge_pc``.
    * - R29
      - At ff, 70 C, 0.65 V the stopped chain draws 9.53 uA: about 1 uA in the halted ring's ratioed
        stages and nearly all the rest in the pull-up of the driver whose plate is frozen low.
      - serious
-     - Open. The idle budget at ff_hot, a ring that draws no static current when halted and the
-       drivers' leakage are the next round's work.
-     - Not covered yet; listed in ``signoff/pending``.
+     - The stopped-chain bench prints the idle current by block, and the datasheet writes the
+       budget at ff_hot line by line. In low range the drivers' well goes to vout where the
+       sensor reads them leaking. The ring now rests with no stage fighting its pull-up, but its
+       bias mirror still runs while halted, so the halted ring is not yet free of static current
+       (listed in ``signoff/pending``). The high-range idle current at ff_hot is unchanged.
+     - Rows ``lo_idle_all`` (every corner), ``chain_leakage`` and ``frozen_state``; the
+       ``chain_leak`` split and the ring bench's ``ihalt_hi_na`` and ``ihalt_lo_na``.
    * - R30
      - Between crossings the 5T's output rests about 0.3 V from balance, and that node needs about
        1 us to return, whatever stage follows it. A stage fast enough to help would also see the

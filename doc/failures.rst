@@ -277,6 +277,58 @@ avoid those geometries, and mirrors use one repeated unit checked on an Id-Vgs b
 Symptom: wrong low-range frequencies. Cause: the PMOS bias settles over about 25 us in low range,
 since 12.5 nA drives about 1 pF of mirror gates. Fix: the ring bench measures after 40 us.
 
+**Clock duty 41 % at ss_cold.**
+Symptom: clk high for 41.1 % of the period at ss_cold and 61.8 % at ff_hot in high range (ring
+bench), so at ss_cold one plate phase lasted 323 ns and the other 504 ns. Cause: the next stage's
+NMOS switch trips near its threshold, not at mid-supply, so a stage's rise and fall take different
+shares of its swing, and the share moves with the corner. Fix: the ring runs at twice the rate on
+smaller timing capacitors into a static master-slave toggle stage, whose output toggles once a ring
+period. Duty is now 48.0 to 50.2 % at the three corners in both ranges.
+
+**Toggle stage lost a toggle in low range at ff, 70 C.**
+Symptom: model_lo read 15.1 % at ff_hot in the first sign-off run of the toggle stage, because the
+clock run's plates showed periods of 12.1 and 16.2 us among the normal 8.07 us, which the model
+took as a 99 kHz clock. The ring bench alone, without drivers and pump, showed no loss. Cause: read
+off a probe copy of the model's clock deck with the toggle stage's nodes saved, at a lost toggle
+the slave's gate opened onto mb while the slave's own keeper still held s, and that keeper was as
+strong as mb's inverter. mb was pulled half way, the master's keeper passed the wrong level back,
+and the master flipped instead of the slave. Clocking the stage from two sharper inverters after
+tapb alone made it worse (more losses, model_lo 10.0 %). Fix: both keepers are L = 2 um
+inverters, several times weaker than the forward path, and the slave's keeper has its own inverter
+rather than the strong one that feeds the master. The sharper clocks stay.
+
+**Balanced starved stages.**
+Symptom: with a PMOS input switch and stages starved alike on both edges, the high range ran at 520
+to 750 kHz at ss_cold against 1320 kHz at tt (ratio 6.2), and the low range stuck at ff_hot with a
+stage node at 0.49 V. Cause: the lvt PMOS threshold is close to vin at ss, 0 C, so the switch
+conducts only near 0 V at its gate, and at ff, 70 C an L = 0.5 um PMOS leaks about 8 nA against the
+12.5 nA sink. Fix: back to ratioed stages, with the toggle stage for the duty.
+
+**Toggle stage 46.7 % at ss_cold.**
+Symptom: duty 46.7 % at ss_cold with L = 1 um PMOS in the toggle stage's transmission gates. Cause:
+the slave's rising edge passes through the gate PMOS, which opens only as its gate nears 0 V, 15 to
+20 ns after the NMOS passes a falling edge. Fix: W = 2 um, L = 0.5 um gate PMOS; 48.0 to 48.4 %.
+
+**Bias cut while halted makes runts.**
+Symptom: opening the mirror diodes while halted brought the halted ring to about 1 nA at tt, but each
+release gave 3 runts at ff_hot (stop_timing bench). Cause: vbp fell to 0 and vbr rose to vin while
+halted, so after a release the ring ran several times too fast for about 0.5 us until the mirror
+settled. Fix: the bias mirror runs while halted. The halted ring still draws its mirror current
+(about 280 nA in high range at tt), so the ring at rest is listed in ``signoff/pending``.
+
+**Header on the mirror's supply.**
+Symptom: one series PMOS shared by the mirror diode and the stage sources dropped 32 mV at ss_cold
+and gave 572 to 648 kHz. Fix: the stage sources stay on vin, and an always-on PMOS (W = 16 um,
+L = 1 um) sits in series with the mirror diode alone. Its drop at ss_cold lifts the stage currents
+above the diode's, which holds the high range above 950 kHz and the ratio above 9 there.
+
+**Halt latch did not set at ss_cold.**
+Symptom: the halted ring drew its running current (663 nA, ring bench) at ss_cold. Cause: read off
+the waveform at the stop, the latch's window lasted about 90 ns, enable dipped to 0.33 V and
+recovered, and the L = 1 um NOR PMOS was too slow to close the latch. Fix: L = 0.5 um PMOS in the NOR
+and the enable pull-up, a W = 3 um pull-down stack, and the window read two gates after the last
+stage.
+
 Clock driver
 ------------
 

@@ -15,10 +15,11 @@ one deep n-well held at the output through a poly resistor.
  +----------------+ clk +------------+ a1 +------------+ phi1 +--------------+
  | ring_osc       |---->| nonoverlap |--->| clk_driver |----->| pump_array   |
  | starved ring,  | vbn | cross-     | a2 +------------+ phi2 | chains A, B  |--+--> vout
- | 2 speeds, stop |---->| coupled NOR|--->| clk_driver |----->| 9 stages     |  |
- | latch          |     +------------+    +------------+      +--------------+  |
- +----------------+              all supplied from vin               ^ vin      |
-     ^ stop                                                                     |
+ | toggle stage,  |---->| coupled NOR|--->| clk_driver |----->| 9 stages     |  |
+ | stop latch     |  |  +------------+    +-----^------+      +--------------+  |
+ +----------------+  |                          | nw                 ^ vin      |
+     ^ stop          +--> driver_well ----------+ (range, leakage sensor)       |
+     |                        all supplied from vin                             |
      +----------------------- comparator (5T, supplied from vout) <-------------+
 ```
 
@@ -149,13 +150,21 @@ reservoir the IP needs.
   charge that the falling phase drags out of ten p-wells at every dead time lands on the well node
   rather than on vout. The `wells` bench shows every p-well reverse-biased or below 0.4 V of forward
   bias with the kit's junction in place of the linear capacitance.
-- **Clock.** A five-stage current-starved ring switched between ranges by repeated mirror legs (one
-  fixed and eleven switched). It halts at its last stage, held by keepers, and the stop latch sets
-  only once that stage has settled, so the ring freezes in a normal phase state and a release
-  toggles clk at once. The phase generator is a cross-coupled NOR pair with starved delays, judged
-  at the plates with the real pump load.
+- **Clock.** A five-stage current-starved ring at twice the clock rate, switched between ranges by
+  repeated mirror legs (one fixed and eleven switched), feeding a static master-slave toggle stage,
+  so clk's duty is set by the toggle and not by the stages' trip points. The ring halts at its last
+  stage, held by keepers, and the stop latch sets only once that stage has settled, so the clock
+  freezes in a normal phase state and a release toggles clk at the next ring edge. While halted no
+  stage fights its pull-up; the bias mirror keeps running so that a release starts at the right
+  rate. The phase generator is a cross-coupled NOR pair with starved delays, judged at the plates
+  with the real pump load.
 - **Drivers.** Four tapered lvt inverters, PMOS at L = 0.5 um and NMOS at L = 0.35 um, skewed toward
-  the pull-up, with a last stage of 1920/600 um.
+  the pull-up, with a last stage of 1920/600 um. Their PMOS share one n-well, which `driver_well`
+  ties to vin in high range and, in low range where a leakage sensor (one of the drivers' own
+  fingers against a nanoamp sink) reads the drivers leaking, to vout. The reverse body bias cuts the
+  frozen-low pull-up's leakage about 50 times at ff_hot, and the range pin is static, so the well's
+  charge is paid once. At ss_cold the well stays at vin, where the body bias would cost the plate
+  edges.
 - **Comparator.** A five-transistor stage with the mirror diode on the vref side (mirror 2.9/7.5,
   pair 2/8), a starved output stage whose first PMOS (0.42/1.5) trips at the mirror node's level at
   every corner, and a supply-valid gate that holds stop low below 0.8 to 1.0 V (by corner), with its
@@ -209,7 +218,7 @@ Three planted faults are patches in `tests/faults/` that signoff applies to a co
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `comparator_inputs_swapped` | vout and vref exchanged on the input pair | `function_typ` |
-| `stage_wrong_phase` | chain A's second capacitor on phi1, in schematic and layout alike | `model_hi`: the transistors' current drops while the model's parameters do not (32.4 to 60.4 % off across the corners in the clean-clone run of `.ci/run`) |
+| `stage_wrong_phase` | chain A's second capacitor on phi1, in schematic and layout alike | `model_lo`: the transistors' current drops while the model's parameters do not (24.6 % off at tt in `signoff sim signoff/pump.toml model --corner tt --at vdd=0.55` on a patched copy) |
 | `dnw_tie_missing` | the deep n-well ring's tie to its resistor and decoupling left out of the layout script | LVS of `pump_array` |
 
 ## Documents
