@@ -83,7 +83,7 @@ Electrical characteristics
 --------------------------
 
 Figures come from ``signoff run signoff/pump.toml`` in one clean-clone run of ``.ci/run`` on
-commit f8ecf53, unless named otherwise. The
+commit 9e5b4bd, unless named otherwise. The
 clock chain and the comparator are simulated from their schematics with estimated wire loads, and
 the pump array from the netlist of its drawn layout (Magic extraction, capacitance only, with each
 p-well's junction to the deep n-well at the kit diode's value, and the deep n-well held at vout
@@ -103,106 +103,112 @@ figure at 0.55 V runs at that input at every corner.
      - Unit
    * - Output, mean
      - high range, corner input, 1.5 uA
-     - 1.272
-     - 1.249
-     - 1.287
+     - 1.265
+     - 1.250
+     - 1.265
      - V
    * - Output, lowest
      - high range, 0.55 V, 1.5 uA
-     - 1.226
-     - 1.223
+     - 1.228
      - 1.224
+     - 1.225
      - V
    * - Output ripple, peak to peak
      - high range, 0.55 V, 1.5 uA
-     - 70
+     - 67
      - 41
-     - 80
+     - 78
      - mV
    * - Dead-time dip
      - high range, 0.55 V, 1.5 uA
-     - 4.08
-     - 4.54
-     - 4.29
+     - 4.12
+     - 4.90
+     - 4.00
      - mV
    * - Output, lowest
      - low range, 0.55 V, 0.15 uA
-     - 1.237
-     - 1.238
-     - 1.231
+     - 1.239
+     - 1.240
+     - 1.234
      - V
    * - Output ripple, peak to peak
      - low range, 0.55 V, 0.15 uA
-     - 38
-     - 40
-     - 59
+     - 37
+     - 23
+     - 56
      - mV
    * - Dead-time dip
      - low range, 0.55 V, 0.15 uA
-     - 3.28
-     - 3.86
-     - 2.84
+     - 3.24
+     - 3.84
+     - 2.50
      - mV
    * - Output, highest
      - high range, 0.65 V, unloaded
-     - 1.306
-     - 1.302
-     - 1.324
+     - 1.315
+     - 1.308
+     - 1.321
      - V
    * - Output current at 1.2 V
      - high range, 0.55 V, output held
      - 6.78
-     - 2.65
-     - 12.74
+     - 2.67
+     - 12.67
      - uA
    * - Output current at 1.2 V
      - low range, 0.55 V, output held
      - 1.21
-     - 0.731
-     - 1.97
+     - 0.714
+     - 2.05
      - uA
    * - Efficiency
      - high range, 0.55 V, 1.5 uA
-     - 17.5
-     - 13.0
-     - 13.2
+     - 17.7
+     - 13.4
+     - 13.6
      - %
    * - Input current
      - high range, 0.55 V, 1.5 uA
      - 19.6
-     - 26.2
-     - 26.7
+     - 25.3
+     - 25.0
      - uA
    * - Input current
      - low range, 0.55 V, unloaded, regulated
-     - 0.274
-     - not run
-     - not run
+     - 0.313
+     - 0.226
+     - 0.875
      - uA
    * - Input current, stopped chain
-     - high range (low range), corner input, earlier tree
-     - 0.73 (0.14)
-     - 0.52 (0.076)
-     - 9.53 (8.85)
+     - high range (low range), corner input
+     - 0.36 (0.11)
+     - 0.25 (0.047)
+     - 9.23 (0.73)
      - uA
    * - Start-up to 1.1 V
      - high range, 0.55 V, 1.5 uA, from 0 V
-     - 30.3
-     - 71.7
-     - 18.6
+     - 30.5
+     - 70.6
+     - 18.0
      - us
    * - Clock frequency
      - high range
-     - 1169
-     - 1042
-     - 1123
+     - 1183
+     - 1057
+     - 1098
      - kHz
    * - Clock frequency
      - low range
-     - 109.3
-     - 110.6
-     - 104.8
+     - 111.3
+     - 111.9
+     - 104.9
      - kHz
+   * - Clock duty
+     - high range (low range)
+     - 49.9 (50.0)
+     - 48.7 (49.9)
+     - 50.2 (50.0)
+     - %
    * - Comparator trip
      - high range (low range)
      - 1.2496 (1.2505)
@@ -234,13 +240,69 @@ figure at 0.55 V runs at that input at every corner.
      -
      - um2
 
-The stopped-chain input current comes from
-``signoff sim signoff/pump.toml chain_leak --corner C --samples 0`` on an earlier tree (before the
-well tie and the comparator's resizing); at ff_hot the drivers' lvt devices leak 8.5 uA while the
-ring is stopped. The comparator offset ran at tt only, where the row asks for it. The dead-time dip
+The stopped-chain input current is the ``chain_leak`` bench's sum of its supply feeds after 105 us
+stopped, at the corner's input; at ff_hot in high range the frozen-low driver's pull-up leaks
+7.6 uA, and in low range the drivers' well is at vout there. The comparator offset ran at tt only, where the row asks for it. The dead-time dip
 is the fall of vout from the instant the falling plate leaves 90 % of vin to its lowest point
 within the dead time and 30 ns after, worst over the last 50 cycles. The area is that of the drawn pump array
 alone; the clock chain and the comparator are not drawn.
+
+Idle budget at ff_hot
+---------------------
+
+The low-range idle row (``lo_idle_all``, at most 1.2 uA at 0.55 V, unloaded and regulated) is
+tightest at ff, 70 C, where lvt leakage is highest. The stopped chain's lines come from
+``signoff sim signoff/pump.toml chain_leak cmp_trip --corner ff_hot --at vdd=0.55 --samples 0`` on
+commit 9e5b4bd, after 105 us stopped, each block on its own supply feed. Current taken from vout is
+referred to the input with the regulation figures' gain of ten input coulombs for each output
+coulomb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Low range (nA)
+     - High range (nA)
+   * - halted ring with its bias mirror
+     - 193
+     - 487
+   * - phase generator
+     - 183
+     - 138
+   * - driver with its plate frozen low (pull-up leakage)
+     - 171
+     - 6890
+   * - driver with its plate frozen high (pull-down and predriver leakage)
+     - 30
+     - 876
+   * - well cell, from vin
+     - 2.7
+     - 4.6
+   * - stopped chain from vin, sum
+     - 581
+     - 8395
+   * - comparator, 19.0 nA from vout with stop high, referred to the input
+     - 190
+     - 
+   * - well cell, 2.1 nA from vout, referred to the input
+     - 21
+     - 
+   * - budget without restarts
+     - 792
+     - 
+   * - measured, regulated and unloaded (row ``lo_idle_all``, clean-clone run)
+     - 875
+     - 
+
+The difference between the measured idle current and the budget is what the restarts cost beyond
+replacing the output's leakage: the clock chain running for a packet and the charge each restart
+takes from the pin. In the clean-clone run the pump restarted twice in 100 low-range cycles (1 ms) and drew
+115.8 pC from the pin in the first period of each restart, most of it the packet that refills
+vout. No charge is taken from vout at a stop. The drivers' well takes about 7 pC from vout once, at a
+change to low range (a probe run at ff_hot outside sign-off).
+
+In high range the drivers' well stays at vin, so the frozen-low pull-up leaks 6.9 uA at ff_hot and
+0.55 V; no row bounds the high-range idle current.
 
 Plots
 -----
@@ -280,7 +342,7 @@ block runs at the same corner and compares the model with the transistors:
 - held run: the whole IP, extracted array included, with vout held at 1.2 V.
 
 Agreement at vout = 1.2 V and 0.55 V in, from the model runs of the clean-clone run of ``.ci/run``
-on commit f8ecf53 (the sign-off rows):
+on commit 9e5b4bd (the sign-off rows):
 
 .. list-table::
    :header-rows: 1
@@ -291,54 +353,54 @@ on commit f8ecf53 (the sign-off rows):
      - ff_hot
      - Source
    * - output current, high range, model / transistors (uA)
-     - 6.663 / 6.741
-     - 2.285 / 2.570
-     - 13.04 / 12.71
+     - 6.741 / 6.733
+     - 2.388 / 2.588
+     - 12.76 / 12.63
      - model, extracted array
    * - error, high range (row ``model_hi``, at most 10 %)
-     - 1.16 %
-     - 11.11 %
-     - 2.60 %
+     - 0.12 %
+     - 7.71 %
+     - 1.02 %
      - 
    * - output current, low range, model / transistors (uA)
-     - 1.176 / 1.195
-     - 0.679 / 0.718
-     - 1.975 / 1.954
+     - 1.224 / 1.202
+     - 0.684 / 0.701
+     - 1.992 / 2.033
      - model, extracted array
    * - error, low range (row ``model_lo``, at most 10 %)
-     - 1.56 %
-     - 5.35 %
-     - 1.08 %
+     - 1.84 %
+     - 2.42 %
+     - 2.02 %
      - 
    * - input current, high range, model / transistors (uA)
-     - 95.1 / 87.9
-     - 47.7 / 44.5
-     - 166 / 157
+     - 96.1 / 88.2
+     - 49.3 / 45.4
+     - 164 / 155
      - model, extracted array
    * - input current, low range, model / transistors (uA)
-     - 14.2 / 13.7
-     - 9.13 / 9.15
-     - 30.1 / 29.5
+     - 14.6 / 13.7
+     - 9.24 / 8.97
+     - 22.7 / 22.3
      - model, extracted array
    * - V_TH,eff high (low) range (V)
      - 0.281 (0.199)
-     - 0.326 (0.255)
-     - 0.215 (0.124)
+     - 0.325 (0.256)
+     - 0.215 (0.125)
      - model
    * - alpha_T high (low) range
-     - 0.103 (0.103)
-     - 0.114 (0.110)
-     - 0.092 (0.093)
+     - 0.102 (0.090)
+     - 0.114 (0.111)
+     - 0.094 (0.099)
      - stage run
    * - slope factor n high (low) range
-     - 1.29 (1.22)
-     - 1.07 (1.22)
-     - 1.29 (1.21)
+     - 1.29 (1.23)
+     - 1.06 (1.22)
+     - 1.28 (1.21)
      - stage run
    * - conduction share D high (low) range
-     - 0.894 (0.991)
-     - 0.861 (0.985)
-     - 0.936 (0.995)
+     - 0.893 (0.990)
+     - 0.862 (0.985)
+     - 0.931 (0.994)
      - clock run
    * - comparator current from vout, high (low) range (nA)
      - 34.6 (12.8)
@@ -346,16 +408,15 @@ on commit f8ecf53 (the sign-off rows):
      - 38.7 (14.4)
      - schematic
 
-At ss_cold the model reads 11.1 % low in high range, over its 10 % limit; before the deep n-well had
-its own net it read 9.3 %, and the row is open in ``signoff/pending``. There the ring's duty leaves
-one phase high for 323 ns and the other for 504 ns, and the p-well lags the diode's cathode by up to
-0.11 V while it conducts, which steepens the diode's switching characteristic (n of 1.07). The
-model has one diode for both half periods and no term for the well's lag (``doc/failures.rst``).
+With the toggle stage both half periods are alike at every corner, and the model's one diode
+stands for both. At ss_cold the model still reads 7.7 % low in high range: there the p-well lags the
+diode's cathode by up to 0.11 V while it conducts, which steepens the diode's switching
+characteristic (n of 1.06), and the model has no term for that lag (``doc/failures.rst``).
 
 The stretch figure, the model's regulated output in low range at 0.45 V in with 0.15 uA (parameters
 from the same block runs at 0.45 V, tt), is 1.244 V worst over the last 50 of 400 cycles
 (``signoff sim signoff/pump.toml model --corner tt --at vdd=0.45``). In that run the model's output
-current at a held 1.2 V is 3.3 % from the transistors'. Below the specified input range
+current at a held 1.2 V is 3.6 % from the transistors'. Below the specified input range
 the bench runs the low range alone. The model's regulation is an ideal bang-bang loop on 100 pF with
 no comparator offset or delay, so this figure carries neither.
 

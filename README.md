@@ -26,49 +26,52 @@ one deep n-well held at the output through a poly resistor.
 ## Results
 
 Figures below come from `signoff run signoff/pump.toml` in one clean-clone run of `.ci/run` on
-commit f8ecf53 (the runs that CI makes; the commits after it change documents and
-`signoff/pending` only), and from `signoff run signoff/pump_array.toml` in the same run. The
-clock chain and the comparator are simulated as schematics with estimated wire loads, and the pump
-array from its drawn layout (Magic extraction, capacitance only). A figure marked *open* misses its
-limit and is listed in `signoff/pending`.
+commit 9e5b4bd (23 min 51 s on 8 cores; the commits after it change documents only), and from
+`signoff run signoff/pump_array.toml` in the same run. The clock chain and the comparator are
+simulated as schematics with estimated wire loads, and the pump array from its drawn layout (Magic
+extraction, capacitance only). A figure marked *open* misses its limit and is listed in
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ: mean output, high range, 1.5 uA | 1.2 to 1.4 V | 1.272 V | tt | met |
-| function: the same at every corner | 1.2 to 1.4 V | 1.249 V | ss_cold | met |
-| hi_load_vout: worst output, high range, 0.55 V, 1.5 uA | at least 1.2 V | 1.223 V | ss_cold | met |
-| lo_load_vout: worst output, low range, 0.55 V, 0.15 uA | at least 1.2 V | 1.231 V | ff_hot | met |
-| hi_noload_vmax: worst output, high range, 0.65 V, unloaded | at most 1.4 V | 1.324 V | ff_hot | met |
-| hi_efficiency: high range, 0.55 V, 1.5 uA, extracted array | at least 15 % | 17.5 % | tt | met |
-| lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.274 uA | tt | met |
-| hi_startup: to 1.1 V from a discharged output | at most 100 us | 71.7 us | ss_cold | met |
-| hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.223 V | tt | met |
-| model_hi: model against transistors, high range, 1.2 V held | at most 10 % | 11.11 % | ss_cold | *open* |
-| model_lo: the same, low range | at most 10 % | 5.35 % | ss_cold | met |
+| function_typ: mean output, high range, 1.5 uA | 1.2 to 1.4 V | 1.265 V | tt | met |
+| function: the same at every corner | 1.2 to 1.4 V | 1.250 V | ss_cold | met |
+| hi_load_vout: worst output, high range, 0.55 V, 1.5 uA | at least 1.2 V | 1.224 V | ss_cold | met |
+| lo_load_vout: worst output, low range, 0.55 V, 0.15 uA | at least 1.2 V | 1.234 V | ff_hot | met |
+| hi_noload_vmax: worst output, high range, 0.65 V, unloaded | at most 1.4 V | 1.321 V | ff_hot | met |
+| hi_efficiency: high range, 0.55 V, 1.5 uA, extracted array | at least 15 % | 17.7 % | tt | met |
+| lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.313 uA | tt | met |
+| hi_startup: to 1.1 V from a discharged output | at most 100 us | 70.6 us | ss_cold | met |
+| hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.222 V | tt | met |
+| model_hi: model against transistors, high range, 1.2 V held | at most 10 % | 7.71 % | ss_cold | met |
+| model_lo: the same, low range | at most 10 % | 2.42 % | ss_cold | met |
 | lo_045_vout (stretch): model, low range, 0.45 V, 0.15 uA | at least 1.2 V | 1.244 V | tt | stretch, met |
 
 The project's own rows, in the same runs:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| hi_load_margin, lo_load_margin: worst output at full load | at least 1.22 V | 1.223 V, 1.231 V | ss_cold, ff_hot | met |
-| dead_time_dip_hi, dead_time_dip_lo: fall of vout over a dead time | at most 6 mV | 4.54 mV, 3.86 mV | ss_cold | met |
+| hi_load_margin, lo_load_margin: worst output at full load | at least 1.22 V | 1.224 V, 1.234 V | ss_cold, ff_hot | met |
+| dead_time_dip_hi, dead_time_dip_lo: fall of vout over a dead time | at most 6 mV | 4.90 mV, 3.84 mV | ss_cold | met |
 | cmp_toggles_hi, cmp_toggles_lo: edges of stop at each crossing of vref | at most 1 | 1, 1 | every corner | met |
-| hi_load_mismatch_cold: 5 samples | at least 1.2 V | 1.219 V | ss_cold | met |
-| loop_stop_hi, loop_release_hi: crossing of vref to the pump's turn | at most 1.0 us | 2.69 us, 2.32 us | ss_cold | *open* |
-| loop_stop_lo, loop_release_lo | at most 10 us | 7.22 us (ss_cold), 8.64 us (ff_hot) | | met |
-| startup_margin | at most 85 us | 71.7 us | ss_cold | met |
-| efficiency_margin, extracted array | at least 16 % | 17.5 % | tt | met |
-| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 1.77 mV | ss_cold | met |
-| hi_load_settled: 400 cycles | at least 1.2 V | 1.223 V | ss_cold | met |
+| lo_idle_all: low range, 0.55 V, unloaded, regulated, every corner | at most 1.2 uA | 0.875 uA | ff_hot | met |
+| ring_duty: clk high over the period | 45 to 55 % | 48.7 to 50.2 % | ss_cold, ff_hot | met |
+| frozen_state: stopped chain after 105 us, both ranges | 1 | 1 | every corner | met |
+| hi_load_mismatch_cold: 5 samples | at least 1.2 V | 1.218 V | ss_cold | met |
+| loop_stop_hi, loop_release_hi: crossing of vref to the pump's turn | at most 1.0 us | 2.60 us, 2.23 us | ss_cold | *open* |
+| loop_stop_lo, loop_release_lo | at most 10 us | 4.24 us (tt), 6.77 us (ff_hot) | | met |
+| startup_margin | at most 85 us | 70.6 us | ss_cold | met |
+| efficiency_margin, extracted array | at least 16 % | 17.7 % | tt | met |
+| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 2.00 mV | ss_cold | met |
+| hi_load_settled: 400 cycles | at least 1.2 V | 1.224 V | ss_cold | met |
 | overshoot_peak, overshoot_restarts: 1100 unloaded cycles | at most 1.4 V, at least 3 | 1.332 V, 4 | ff_hot | met |
-| well_forward: largest forward bias of a p-well, kit junctions | -1.4 to 0.4 V | 0.317 V | ff_hot | met |
-| pump_current_hi, pump_current_lo: output held at 1.2 V, 0.55 V | at least 2.5 uA, 0.22 uA | 2.65 uA, 0.731 uA | ss_cold | met |
-| ring_freq_hi, ring_freq_lo, ring_ratio | 950 to 1250 kHz, 95 to 125 kHz, 9 to 11 | 1042 to 1169 kHz, 104.8 to 110.6 kHz, 9.42 to 10.72 | | met |
-| plate_gap, dead_time_max, phase_overlap: at the plates | at least 10 ns, at most 100 ns, 0 | 19.5 ns (ff_hot), 67.5 ns (ss_cold), 0 | | met |
+| well_forward: largest forward bias of a p-well, kit junctions | -1.4 to 0.4 V | 0.339 V | ss_cold | met |
+| pump_current_hi, pump_current_lo: output held at 1.2 V, 0.55 V | at least 2.5 uA, 0.22 uA | 2.67 uA, 0.714 uA | ss_cold | met |
+| ring_freq_hi, ring_freq_lo, ring_ratio | 950 to 1250 kHz, 95 to 125 kHz, 9 to 11 | 1057 to 1183 kHz, 104.9 to 111.9 kHz, 9.45 to 10.63 | | met |
+| plate_gap, dead_time_max, phase_overlap: at the plates | at least 10 ns, at most 100 ns, 0 | 34.5 ns (ff_hot), 65.8 ns (ss_cold), 0 | | met |
 | stop_edges, stop_runts, release_runts | at most 1, 0, 0 | 1, 0, 0 | ss_cold | met |
-| driver_ratio, driver_ratio_cold: against ideal edges | at least 97 %, 90 % | 98.6 %, 90.3 % (80 cycles) | tt, ss_cold | met |
-| driver_charge | at most 7.5 pC | 5.66 pC | tt | met |
+| driver_ratio, driver_ratio_cold: against ideal edges | at least 97 %, 90 % | 98.1 %, 91.3 % (80 cycles) | tt, ss_cold | met |
+| driver_charge | at most 7.5 pC | 5.76 pC | tt | met |
 | chain_leakage: stopped drivers | at most 0.1 uA | 0.055 uA | tt | met |
 | cmp_trip_level, cmp_stop_low | 1.24 to 1.26 V, at most 0.2 V | 1.2486 to 1.2508 V, 0.130 V | | met |
 | cmp_current_hi, cmp_current_lo (both output states) | at most 50 nA, 20 nA | 48.5 nA, 19.0 nA | ff_hot | met |
@@ -80,27 +83,28 @@ The project's own rows, in the same runs:
 | array_current: drawn array alone, 1.2 V | at least 2.0 uA | 2.24 uA | ss_cold | met |
 | array_area: drawn array alone | at most 250,000 um2 | 247,192 um2 | | met |
 
-The deep n-well's own net takes the p-wells' charge off vout at every dead time, so the dip fell
-from 13.5 to 14.6 mV to at most 4.5 mV and the worst output at full load clears the 1.22 V margin
-at every corner. The comparator still misses its delay rows by a factor of three to four, and the
-loop delay follows; four design rounds and the gm-limited analysis are in `doc/failures.rst`. The
-model reads 11.1 % low at ss_cold in high range, over its 10 % limit, where it read 9.3 % before the
-well tie; it is open in `signoff/pending`. The loop delays are now taken from a running mean stamped
-at the middle of its period, which reads about half a period longer than the earlier figures. The
-array's area row holds the drawn array alone, so the clock chain and the comparator, which are not
-drawn, will take the IP past its 0.25 mm2 budget.
+The ring now runs at twice the clock rate into a toggle stage, so the clock's duty is within 1.3
+points of 50 % at every corner, where it was 41.1 % at ss_cold and 61.9 % at ff_hot. With both half
+periods alike the model's one diode stands for both again, and model_hi reads 7.7 % at ss_cold
+(11.1 % before). In low range the drivers' shared n-well goes to vout where they leak, so the
+low-range idle current is 0.875 uA at ff_hot, within the 1.2 uA limit at every corner; the budget is
+written line by line in `doc/datasheet.rst`. The comparator still misses its delay rows by a factor
+of three to four, and the loop delay follows; four design rounds and the gm-limited analysis are in
+`doc/failures.rst`. The array's area row holds the drawn array alone, so the clock chain, the well
+cell and the comparator, which are not drawn, will take the IP past its 0.25 mm2 budget.
 
-Figures that carry no row, from `signoff sim signoff/pump.toml chain_leak ring --corner C
---samples 0` on an earlier tree (before the well tie and the comparator's resizing, which do not
-touch the clock chain):
+Figures that carry no row, from the same run (`chain_leak` and `ring` benches, corner input):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| idle input current, stopped, high range (low range) | 0.73 (0.14) uA | 0.52 (0.076) uA | 9.53 (8.85) uA |
-| ring duty cycle, high range | 53.5 % | 41.1 % | 61.9 % |
-| ring input current while running, high (low) range | 0.81 (0.10) uA | 0.60 (0.086) uA | 1.14 (0.29) uA |
+| idle input current, stopped chain, high range (low range) | 0.36 (0.11) uA | 0.25 (0.047) uA | 9.23 (0.73) uA |
+| halted ring alone, high range (low range) | 283 (27) nA | 222 (22) nA | 479 (191) nA |
+| ring input current while running, high (low) range | 0.96 (0.12) uA | 0.72 (0.095) uA | 1.38 (0.36) uA |
+| drivers' well in low range | at vin | at vin | at vout |
 
-At ff_hot the stopped drivers' lvt devices leak 8.5 uA, which dominates the idle current there.
+In high range the drivers' well stays at vin, so at ff_hot the frozen-low pull-up still leaks
+7.6 uA; no row bounds the high-range idle current. The halted ring still draws its bias mirror's
+current, which is listed in `signoff/pending`.
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ![Regulation at 0.55 V, 1.5 uA](doc/plots/regulation.png)
@@ -109,9 +113,10 @@ The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ![Pump array layout](doc/plots/pump_array.png)
 
-The regulation plot is drawn by `doc/plots/regulation.py` from the regulation runs of the sign-off
-run, the output current against vout by `doc/plots/iout.py` from the model runs of `make plots`, and
-the layout by `doc/plots/layout.py` from the GDS that `make layout` builds.
+The regulation plot is drawn by `doc/plots/regulation.py` from the regulation runs of the
+clean-clone run on commit 9e5b4bd, the output current against vout by `doc/plots/iout.py` from the
+model runs of `make plots` on an earlier tree (before the toggle stage and the drivers' well cell,
+not redrawn since), and the layout by `doc/plots/layout.py` from the GDS that `make layout` builds.
 
 ## Ports
 
@@ -207,11 +212,12 @@ figure to the specification's locked limits in `signoff/pump.limits.toml` and to
 rows in `signoff/pump.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
-`signoff run --release` was not run on this tree. It cannot pass while `model_hi`, the comparator's
-delay rows and the high-range loop rows are open. The comparator rows have four recorded design
+`signoff run --release` was not run on this tree. It cannot pass while the comparator's delay rows and
+the high-range loop rows are open. The comparator rows have four recorded design
 rounds in `doc/failures.rst`, but they carry no `out_of_reach` yet, since signoff takes each
 record of that key as a file and the records are sections of the failure notes. The crossing
-cases in `signoff/pending` are open too, and they have not had three rounds.
+cases and the halted ring's current in `signoff/pending` are open too, and they have not had three
+rounds.
 
 Three planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
 
