@@ -27,6 +27,7 @@ SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set n
 CLOCK_CYCLES, CLOCK_WINDOW = 24, 4
 STAGE_CYCLES, STAGE_WINDOW = 20, 2
 HELD_CYCLES, HELD_WINDOW = 40, 10
+START_RAMP, START_FROM, START_CYCLES = 70, 150, 300
 REGULATE_CYCLES = 400
 
 
@@ -338,8 +339,53 @@ def write_params(path, params, note):
     path.write_text("\n".join(lines) + "\n")
 
 
+def agreement_pct(model_ua, transistors_ua, label):
+    """Distance of the model from the transistors, in % of the transistors' figure."""
+    if not transistors_ua > 0:
+        raise BenchError(f"the transistors give no output current in the {label} range")
+    return 100 * abs(model_ua - transistors_ua) / transistors_ua
+
+
+def range_setting(text):
+    if text is None or text.strip() not in ("0", "1"):
+        raise BenchError(f"SIGNOFF_HIGH_RANGE must be 0 or 1, got '{text}'")
+    return int(text)
+
+
+def start_run(env):
+    """The held comparison reached from a discharged start, in the range that the run names."""
+    high_range = range_setting(os.environ.get("SIGNOFF_HIGH_RANGE"))
+    label = "hi" if high_range else "lo"
+    top = pathlib.Path(env["SIGNOFF_DIR"])
+    temp_c = float(env["SIGNOFF_TEMP"])
+    structure = array_structure(array_lines(env["SIGNOFF_NETLIST"]))
+    vvp = compile_model(top)
+
+    folder = top / label
+    params = characterise(folder, env, structure, vvp, high_range, temp_c)
+    params_file = folder / "model.params"
+    write_params(params_file, params, f"{label} range at {env.get('SIGNOFF_CORNER', '?')}, {env['SIGNOFF_VDD']} V in")
+    model = run_model(vvp, params_file, "+mode=held", f"+vout={VHOLD}")
+    start = run_deck(folder, "start", env, {"high_range": high_range, "vhold": VHOLD, "nramp": START_RAMP,
+                                            "nfrom": START_FROM, "ncycle": START_CYCLES},
+                     includes=[ROOT / "spice" / "harvest_pump.spice"], expect=["iout_ua", "iin_ua"])
+    figures = {
+        "iout_error_start_pct": agreement_pct(model["iout_ua"], start["iout_ua"], label),
+        "iout_model_ua": model["iout_ua"],
+        "iout_tran_start_ua": start["iout_ua"],
+        "iin_tran_start_ua": start["iin_ua"],
+    }
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
 def main():
     env = environment()
+    if sys.argv[1:] == ["--start"]:
+        start_run(env)
+        return
+    if sys.argv[1:]:
+        raise BenchError("usage: model_bench.py [--start]")
     top = pathlib.Path(env["SIGNOFF_DIR"])
     vdd, temp_c, vref = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VREF"])
     structure = array_structure(array_lines(env["SIGNOFF_NETLIST"]))
@@ -367,10 +413,7 @@ def main():
             return run_model(vvp, params_file, "+mode=held", f"+vout={vout}"), transistors
 
         model, held = compare(VHOLD, "held")
-        if held["iout_ua"] <= 0:
-            raise BenchError(f"the transistors give no output current in the {label} range")
-        error = 100 * abs(model["iout_ua"] - held["iout_ua"]) / held["iout_ua"]
-        figures[f"iout_error_{label}_pct"] = error
+        figures[f"iout_error_{label}_pct"] = agreement_pct(model["iout_ua"], held["iout_ua"], label)
         figures[f"iout_model_{label}_ua"] = model["iout_ua"]
         figures[f"iout_tran_{label}_ua"] = held["iout_ua"]
         figures[f"iin_model_{label}_ua"] = model["iin_ua"]

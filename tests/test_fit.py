@@ -183,3 +183,27 @@ def test_stage_parts_copy_the_middle_stage():
     assert any(line.startswith("cwire0 n1 n0 ") for line in parts)   # na[1] to na[2]
     assert any(line.startswith("cwire4 n1 0 ") for line in parts)    # na[2] to its well
     assert ".param level0=0.500000" in parts
+
+
+# AGREEMENT
+@pytest.mark.parametrize("model_ua, transistors_ua, error", [(2.388, 2.8955, 17.527), (2.8955, 2.388, 21.252),
+                                                             (1.0, 2.0, 50.0), (4.0, 2.0, 100.0)])
+def test_agreement_in_both_orders(model_ua, transistors_ua, error):
+    assert model_bench.agreement_pct(model_ua, transistors_ua, "hi") == pytest.approx(error, abs=1e-3)
+
+
+@pytest.mark.parametrize("transistors_ua", [0.0, -1.0, float("nan")])
+def test_agreement_needs_output_current(transistors_ua):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(1.0, transistors_ua, "lo")
+
+
+@pytest.mark.parametrize("text, value", [("0", 0), ("1", 1), (" 1\n", 1)])
+def test_range_setting(text, value):
+    assert model_bench.range_setting(text) == value
+
+
+@pytest.mark.parametrize("text", [None, "", "2", "high", "1.0", "-1"])
+def test_range_setting_garbled(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.range_setting(text)
