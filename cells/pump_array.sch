@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l2 lab=na[9:1],vin}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=vout,na[9:1]}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=wa[9:0]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=m3a[9:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=na[9:1],vin}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=na[9:1],na[2]}
 C {devices/lab_pin.sym} 20 120 2 0 {name=l6 lab=wa[9:0]}
 C {devices/lab_pin.sym} 20 180 2 0 {name=l7 lab=vout,na[9:1]}
 C {devices/lab_pin.sym} 20 150 2 0 {name=l8 lab=wa[9:0]}
@@ -36,7 +36,9 @@ T {diodes: W=740u in 5 um fingers from the sizing flow,
 L=0.5u for the most current per um at ss, 0 C} -20 50 0 0 0.2 0.2 {}
 T {well switches, minimum size since each carries 
 only its well's charge: m3 ties the well to the cathode 
-while the anode leads, m4 to the anode while the cathode leads} -20 210 0 0 0.2 0.2 {}
+while the anode leads, m4 to the anode while the cathode leads; 
+m3a[0] and m3b[0] take na[2] and nb[2], since vin stands 
+under an lvt threshold above na[1] at ss, 0 C} -20 210 0 0 0.2 0.2 {}
 T {N = 9 stages, 6 units of 30 x 30 um a capacitor, each a MIM2 
 on a MIM1 with the stage node as the shared middle plate 
 (21.6 pF in each chain, 43.2 pF a stage) from the sizing flow} 400 -100 0 0 0.2 0.2 {}
@@ -50,7 +52,7 @@ C {devices/lab_pin.sym} 20 370 2 0 {name=l16 lab=nb[9:1],vin}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l17 lab=vout,nb[9:1]}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l18 lab=wb[9:0]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 550 0 0 {name=m3b[9:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 550 0 0 {name=l19 lab=nb[9:1],vin}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l19 lab=nb[9:1],nb[2]}
 C {devices/lab_pin.sym} 20 520 2 0 {name=l20 lab=wb[9:0]}
 C {devices/lab_pin.sym} 20 580 2 0 {name=l21 lab=vout,nb[9:1]}
 C {devices/lab_pin.sym} 20 550 2 0 {name=l22 lab=wb[9:0]}

@@ -616,6 +616,26 @@ than the static diode's. Fix: the stage run is made once for each half, and the 
 alpha_T values are averaged. The model is then 9.3 % low in high range and 7.2 % low in low range at
 ss_cold (same command), the closest rows to the 10 % limit. Not done: a model of the well's lag itself.
 
+**The first p-wells kept the level that their history gave them.**
+Symptom: at ss_cold in high range the whole IP held at 1.2 V gave 2.896 uA after a start from 0 V
+(``model_start``, cycles 150 to 300) and 2.588 uA from the stage preset (``model``, cycles 30 to
+40), against the model's 2.388 uA: 17.5 % and 7.7 % (``signoff sim signoff/pump.toml model_start
+--corner ss_cold`` and the same for ``model``, on 581efdb). Cause: the first diode's anode is vin,
+so the switch that ties its p-well to na[1] (and nb[1]) had no more than vin less na[1] on its gate,
+0.33 to 0.41 V, under the lvt threshold at ss, 0 C. The well floated and drifted over
+milliseconds. After a start-up it sat up to 0.33 V above na[1] while the diode conducted, so the
+first diode had forward body bias (the array alone on pulse phases at ss_cold, 300 cycles, an
+exploratory deck: wa[0] at 0.55 to 0.68 V after a start, 0.38 to 0.52 V from the preset).
+Tried: the same switch gated from the other chain's first node (nb[1] for chain A), about 0.53 V
+of drive. The well still drifted by 0.1 V in 200 us, from either start. Fix: the switch takes its
+gate from the chain's second node (na[2], nb[2]), which is high while na[1] is low, about 0.65 V
+above na[1] at ss_cold. The layout script draws the first diode in a cell of its own whose switch
+gate is led on metal2 over the second diode to the na[2] strap. From the preset the whole IP then
+settles by about cycle 60 and reads 2.600 uA from cycle 100 to 300, and 2.589 uA after a start from
+0 V (held decks rerun by hand with every p-well saved, ss_cold). The model bench's held run still
+read the first wells on their way down from the operating point at cycles 30 to 40 (2.728 uA, 12.3 %
+from the model), so it now counts cycles 80 to 100.
+
 Crossings
 ---------
 

@@ -61,67 +61,79 @@ proc stack24 {x y half} {
 # STAGE DIODE
 # Diode-connected device with its two well switches in a p-well of its own.
 # Anode (drains and gates) is metal1, cathode (sources) is metal2; the cell's
-# terminals are the metal2 bars a (left) and k (right).
-cellname create stage_diode
-load stage_diode
-set diode [generate sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf $row_fingers m 2 guard 1]
-set switch [generate sky130_fd_pr__nfet_01v8_lvt w 0.5 l 0.15 nf 1 guard 1 botc 0]
+# terminals are the metal2 bars a (left) and k (right). The first diode's cell
+# leaves the upper switch's gate off the anode and brings it up on metal2 to
+# first_gate_y, where the floorplan joins it to the chain's second node.
+set first_gate_y 8.4
+foreach cell {stage_diode input_diode} {
+    cellname create $cell
+    load $cell
+    if {$cell eq "stage_diode"} {
+        set diode [generate sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf $row_fingers m 2 guard 1]
+        set switch [generate sky130_fd_pr__nfet_01v8_lvt w 0.5 l 0.15 nf 1 guard 1 botc 0]
+    }
 
-set pitch 0.79
-set half_span [expr {$row_fingers * $pitch / 2.0}]
-set ring_x [expr {$half_span + 0.655}]
-set ring_y 6.415
-set switch_x [expr {$ring_x + 0.6 + 0.875}]
-set a_x [expr {-$ring_x - 2.18}]
-set k_x [expr {$switch_x + 1.7}]
-# With an even finger count a row ends on an anode strip, which the middle
-# gate line must reach.
-set last_anode [expr {-$half_span + 2 * ($row_fingers / 2) * $pitch}]
-set gate_x [expr {max($half_span - 0.165, $last_anode + 0.115)}]
+    set pitch 0.79
+    set half_span [expr {$row_fingers * $pitch / 2.0}]
+    set ring_x [expr {$half_span + 0.655}]
+    set ring_y 6.415
+    set switch_x [expr {$ring_x + 0.6 + 0.875}]
+    set a_x [expr {-$ring_x - 2.18}]
+    set k_x [expr {$switch_x + 1.7}]
+    # With an even finger count a row ends on an anode strip, which the middle
+    # gate line must reach.
+    set last_anode [expr {-$half_span + 2 * ($row_fingers / 2) * $pitch}]
+    set gate_x [expr {max($half_span - 0.165, $last_anode + 0.115)}]
 
-place $diode 0 0
-place $switch $switch_x 3.0
-place $switch $switch_x -3.0
+    place $diode 0 0
+    place $switch $switch_x 3.0
+    place $switch $switch_x -3.0
 
-rect pwell [expr {-$ring_x - 0.4}] [expr {-$ring_y - 0.4}] [expr {$switch_x + 1.275}] [expr {$ring_y + 0.4}]
+    rect pwell [expr {-$ring_x - 0.4}] [expr {-$ring_y - 0.4}] [expr {$switch_x + 1.275}] [expr {$ring_y + 0.4}]
 
-# anode: every drain strip runs through the three gate lines
-foreach y {-5.82 0.0 5.82} {
-    set h [expr {$y == 0.0 ? 0.385 : 0.115}]
-    rect m1 [expr {$a_x - 0.16}] [expr {$y - $h}] $gate_x [expr {$y + $h}]
-    via1 $a_x $y h
+    # anode: every drain strip runs through the three gate lines
+    foreach y {-5.82 0.0 5.82} {
+        set h [expr {$y == 0.0 ? 0.385 : 0.115}]
+        rect m1 [expr {$a_x - 0.16}] [expr {$y - $h}] $gate_x [expr {$y + $h}]
+        via1 $a_x $y h
+    }
+    for {set j 0} {$j <= $row_fingers} {incr j 2} {
+        set x [expr {-$half_span + $j * $pitch}]
+        rect m1 [expr {$x - 0.115}] -5.935 [expr {$x + 0.115}] 5.935
+    }
+    rect m2 [expr {$a_x - 0.5}] -6.2 [expr {$a_x + 0.5}] 6.2
+
+    # cathode: a metal2 strap over each row of sources
+    for {set j 1} {$j <= $row_fingers} {incr j 2} {
+        set x [expr {-$half_span + $j * $pitch}]
+        via1 $x 3.045
+        via1 $x -3.045
+    }
+    foreach y {3.045 -3.045} {
+        rect m2 [expr {-$half_span + $pitch - 0.2}] [expr {$y - 0.5}] [expr {$k_x + 0.5}] [expr {$y + 0.5}]
+    }
+    rect m2 [expr {$k_x - 0.5}] -6.2 [expr {$k_x + 0.5}] 6.2
+
+    # well switches: drains to the ring, upper gate on the anode, lower gate on the cathode
+    foreach y {3.0 -3.0} {
+        rect li [expr {$switch_x - 0.875}] [expr {$y - 0.24}] [expr {$switch_x - 0.135}] [expr {$y - 0.07}]
+        rect li [expr {$ring_x - 0.12}] [expr {$y - 0.6}] [expr {$switch_x - 0.705}] [expr {$y - 0.43}]
+    }
+    rect m1 [expr {$switch_x - 0.145}] 3.255 [expr {$switch_x + 0.145}] 5.935
+    if {$cell eq "stage_diode"} {
+        rect m1 $gate_x 5.705 [expr {$switch_x + 0.145}] 5.935
+    } else {
+        via1 $switch_x 5.0
+        rect m2 [expr {$switch_x - 0.15}] 4.84 [expr {$switch_x + 0.15}] [expr {$first_gate_y + 0.5}]
+    }
+    rect m1 [expr {$switch_x + 0.105}] 2.73 [expr {$k_x + 0.16}] 2.96
+    via1 $k_x 2.845 h
+    rect m1 [expr {$switch_x - 0.145}] -2.745 [expr {$switch_x + 0.145}] -1.4
+    rect m1 [expr {$switch_x - 0.145}] -1.63 [expr {$k_x + 0.16}] -1.4
+    via1 $k_x -1.515 h
+    rect m1 [expr {$switch_x + 0.105}] -5.935 [expr {$switch_x + 0.335}] -2.905
+    rect m1 $gate_x -5.935 [expr {$switch_x + 0.335}] -5.705
 }
-for {set j 0} {$j <= $row_fingers} {incr j 2} {
-    set x [expr {-$half_span + $j * $pitch}]
-    rect m1 [expr {$x - 0.115}] -5.935 [expr {$x + 0.115}] 5.935
-}
-rect m2 [expr {$a_x - 0.5}] -6.2 [expr {$a_x + 0.5}] 6.2
-
-# cathode: a metal2 strap over each row of sources
-for {set j 1} {$j <= $row_fingers} {incr j 2} {
-    set x [expr {-$half_span + $j * $pitch}]
-    via1 $x 3.045
-    via1 $x -3.045
-}
-foreach y {3.045 -3.045} {
-    rect m2 [expr {-$half_span + $pitch - 0.2}] [expr {$y - 0.5}] [expr {$k_x + 0.5}] [expr {$y + 0.5}]
-}
-rect m2 [expr {$k_x - 0.5}] -6.2 [expr {$k_x + 0.5}] 6.2
-
-# well switches: drains to the ring, upper gate on the anode, lower gate on the cathode
-foreach y {3.0 -3.0} {
-    rect li [expr {$switch_x - 0.875}] [expr {$y - 0.24}] [expr {$switch_x - 0.135}] [expr {$y - 0.07}]
-    rect li [expr {$ring_x - 0.12}] [expr {$y - 0.6}] [expr {$switch_x - 0.705}] [expr {$y - 0.43}]
-}
-rect m1 [expr {$switch_x - 0.145}] 3.255 [expr {$switch_x + 0.145}] 5.935
-rect m1 $gate_x 5.705 [expr {$switch_x + 0.145}] 5.935
-rect m1 [expr {$switch_x + 0.105}] 2.73 [expr {$k_x + 0.16}] 2.96
-via1 $k_x 2.845 h
-rect m1 [expr {$switch_x - 0.145}] -2.745 [expr {$switch_x + 0.145}] -1.4
-rect m1 [expr {$switch_x - 0.145}] -1.63 [expr {$k_x + 0.16}] -1.4
-via1 $k_x -1.515 h
-rect m1 [expr {$switch_x + 0.105}] -5.935 [expr {$switch_x + 0.335}] -2.905
-rect m1 $gate_x -5.935 [expr {$switch_x + 0.335}] -5.705
 
 set island_left [expr {-$ring_x - 0.4}]
 set island_right [expr {$switch_x + 1.275}]
@@ -218,8 +230,9 @@ set vout_x [expr {$right_phase + 10.0}]
 # DIODE ROWS AND DEEP N-WELL
 for {set i 0} {$i < $diodes} {incr i} {
     set x [expr {$first_diode + $i * $cap_pitch}]
-    place stage_diode $x $diode_row
-    place stage_diode $x -$diode_row v
+    set cell [expr {$i == 0 ? "input_diode" : "stage_diode"}]
+    place $cell $x $diode_row
+    place $cell $x -$diode_row v
     tag wa\[$i\] li [expr {$x - $ring_x + 0.085}] $diode_row 0.05
     tag wb\[$i\] li [expr {$x - $ring_x + 0.085}] -$diode_row 0.05
 }
@@ -252,6 +265,20 @@ foreach layer {nsc mcon} {
     rect $layer [expr {$ring_right - 0.085}] [expr {-$ring_top + 0.3}] [expr {$ring_right + 0.085}] [expr {$ring_top - 0.3}]
     rect $layer [expr {$ring_left + 0.3}] [expr {$ring_top - 0.085}] [expr {$ring_right - 0.3}] [expr {$ring_top + 0.085}]
     rect $layer [expr {$ring_left + 0.3}] [expr {-$ring_top - 0.085}] [expr {$ring_right - 0.3}] [expr {-$ring_top + 0.085}]
+}
+
+# FIRST WELL SWITCHES
+# The first diode's anode is vin, and vin stands less than an lvt threshold
+# above na[1] at ss, 0 C, so the switch that ties the first p-well to na[1]
+# takes its gate from na[2], which is high while na[1] is low (nb likewise).
+# The run passes above the second diode's cell and drops onto the na[2] strap.
+set drop_x [expr {$cap_pitch - 6.0}]
+set run_y [expr {$diode_row + $first_gate_y}]
+foreach side {1 -1} {
+    set y [expr {$side * $run_y}]
+    set node_y [expr {$side * $diode_row}]
+    rect m2 [expr {$first_diode + $switch_x - 0.15}] [expr {$y - 0.5}] [expr {$drop_x + 0.5}] [expr {$y + 0.5}]
+    rect m2 [expr {$drop_x - 0.5}] [expr {min($y, $node_y)}] [expr {$drop_x + 0.5}] [expr {max($y, $node_y)}]
 }
 
 # STAGE NODES

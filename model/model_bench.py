@@ -26,7 +26,9 @@ SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set n
 # RUN LENGTHS, IN CLOCK PERIODS
 CLOCK_CYCLES, CLOCK_WINDOW = 24, 4
 STAGE_CYCLES, STAGE_WINDOW = 20, 2
-HELD_CYCLES, HELD_WINDOW = 40, 10
+# From the stage preset the first p-wells come down to their level in about
+# 60 periods at ss, 0 C, so the held run counts its last 20 of 100.
+HELD_CYCLES, HELD_WINDOW = 100, 20
 START_RAMP, START_FROM, START_CYCLES = 70, 150, 300
 REGULATE_CYCLES = 400
 
