@@ -68,6 +68,9 @@ Operating conditions
 --------------------
 
 - Input 0.55 to 0.65 V, 0 to 70 C, no trim.
+- The IP is signed off at the kit's tt, ss and ff process corners only. At the kit's sf corner (slow
+  nMOS, fast pMOS), at 0 C and at 27 C, the comparator reads stop while the output is below vref, so
+  the IP fails to regulate and fails to start from a discharged output.
 - The input needs a reservoir: every figure below was taken with the harvester modelled as a source
   behind 10 ohm and 10 nF at the vin pin. The pump draws its input charge in packets at each phase
   edge, and the reservoir holds vin within 1 mV of its source at 1.5 uA (row ``vin_droop``: at

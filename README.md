@@ -209,7 +209,9 @@ On a fresh machine with the tools of this workplace:
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). It runs the
 benches at tt, ss_cold and ff_hot, with fixed-seed mismatch where a row asks for it, and holds each
 figure to the specification's locked limits in `signoff/pump.limits.toml` and to the project's own
-rows in `signoff/pump.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+rows in `signoff/pump.toml`. The IP is signed off at the tt, ss and ff process corners only: at the
+kit's sf corner, at 0 C and 27 C, the comparator reads stop below vref, so the IP fails to regulate
+and fails to start from a discharged output. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
 `signoff run --release` was not run on this tree. It cannot pass while the comparator's delay rows and
