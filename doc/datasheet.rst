@@ -86,7 +86,7 @@ Electrical characteristics
 --------------------------
 
 Figures come from ``signoff run signoff/pump.toml`` in one clean-clone run of ``.ci/run`` on
-commit 9e5b4bd, unless named otherwise. The
+commit 160153f, unless named otherwise. The
 clock chain and the comparator are simulated from their schematics with estimated wire loads, and
 the pump array from the netlist of its drawn layout (Magic extraction, capacitance only, with each
 p-well's junction to the deep n-well at the kit diode's value, and the deep n-well held at vout
@@ -107,7 +107,7 @@ figure at 0.55 V runs at that input at every corner.
    * - Output, mean
      - high range, corner input, 1.5 uA
      - 1.265
-     - 1.250
+     - 1.249
      - 1.265
      - V
    * - Output, lowest
@@ -119,14 +119,14 @@ figure at 0.55 V runs at that input at every corner.
    * - Output ripple, peak to peak
      - high range, 0.55 V, 1.5 uA
      - 67
-     - 41
+     - 42
      - 78
      - mV
    * - Dead-time dip
      - high range, 0.55 V, 1.5 uA
-     - 4.12
-     - 4.90
-     - 4.00
+     - 4.10
+     - 4.51
+     - 4.02
      - mV
    * - Output, lowest
      - low range, 0.55 V, 0.15 uA
@@ -138,61 +138,61 @@ figure at 0.55 V runs at that input at every corner.
      - low range, 0.55 V, 0.15 uA
      - 37
      - 23
-     - 56
+     - 55
      - mV
    * - Dead-time dip
      - low range, 0.55 V, 0.15 uA
      - 3.24
-     - 3.84
-     - 2.50
+     - 3.74
+     - 2.54
      - mV
    * - Output, highest
      - high range, 0.65 V, unloaded
-     - 1.315
-     - 1.308
-     - 1.321
+     - 1.326
+     - 1.295
+     - 1.318
      - V
    * - Output current at 1.2 V
      - high range, 0.55 V, output held
-     - 6.78
-     - 2.67
-     - 12.67
+     - 6.82
+     - 2.80
+     - 12.66
      - uA
    * - Output current at 1.2 V
      - low range, 0.55 V, output held
-     - 1.21
-     - 0.714
-     - 2.05
+     - 1.22
+     - 0.716
+     - 2.04
      - uA
    * - Efficiency
      - high range, 0.55 V, 1.5 uA
-     - 17.7
-     - 13.4
-     - 13.6
+     - 17.4
+     - 13.3
+     - 13.3
      - %
    * - Input current
      - high range, 0.55 V, 1.5 uA
-     - 19.6
-     - 25.3
-     - 25.0
+     - 20.1
+     - 25.6
+     - 26.1
      - uA
    * - Input current
      - low range, 0.55 V, unloaded, regulated
-     - 0.313
-     - 0.226
-     - 0.875
+     - 0.244
+     - 0.225
+     - 0.968
      - uA
    * - Input current, stopped chain
      - high range (low range), corner input
-     - 0.36 (0.11)
+     - 0.37 (0.11)
      - 0.25 (0.047)
      - 9.23 (0.73)
      - uA
    * - Start-up to 1.1 V
      - high range, 0.55 V, 1.5 uA, from 0 V
-     - 30.5
-     - 70.6
-     - 18.0
+     - 30.6
+     - 70.9
+     - 18.1
      - us
    * - Clock frequency
      - high range
@@ -294,14 +294,15 @@ coulomb.
      - 792
      - 
    * - measured, regulated and unloaded (row ``lo_idle_all``, clean-clone run)
-     - 875
+     - 968
      - 
 
 The difference between the measured idle current and the budget is what the restarts cost beyond
 replacing the output's leakage: the clock chain running for a packet and the charge each restart
-takes from the pin. In the clean-clone run the pump restarted twice in 100 low-range cycles (1 ms) and drew
-115.8 pC from the pin in the first period of each restart, most of it the packet that refills
-vout. No charge is taken from vout at a stop. The drivers' well takes about 7 pC from vout once, at a
+takes from the pin. In the clean-clone run the pump restarted every 330 to 350 us, twice within the
+row's last 50 low-range cycles (500 us), and drew 113.0 pC from the pin in the first period of each
+restart, most of it the packet that refills vout. The row's window holds one or two restarts,
+depending on their phase. No charge is taken from vout at a stop. The drivers' well takes about 7 pC from vout once, at a
 change to low range (a probe run at ff_hot outside sign-off).
 
 In high range the drivers' well stays at vin, so the frozen-low pull-up leaks 6.9 uA at ff_hot and
@@ -342,10 +343,14 @@ block runs at the same corner and compares the model with the transistors:
   I_S and n fitted over the conduction range and for alpha_T from the charge balance of its two
   nodes, once with the middle diode conducting in each half period;
 - comparator run: the comparator's current from a held vout of 1.2 V;
-- held run: the whole IP, extracted array included, with vout held at 1.2 V.
+- held run: the whole IP, extracted array included, with the stage ladder preset and vout held at
+  1.2 V, mean of cycles 80 to 100 (rows ``model_hi`` and ``model_lo``);
+- start run: the same from a start with every node at 0 V, the input stepped up in 1 us and vout
+  led up to 1.2 V over 70 periods, then held, mean of cycles 150 to 300 (rows ``model_start_hi`` and
+  ``model_start_lo``).
 
 Agreement at vout = 1.2 V and 0.55 V in, from the model runs of the clean-clone run of ``.ci/run``
-on commit 9e5b4bd (the sign-off rows):
+on commit 160153f (the sign-off rows):
 
 .. list-table::
    :header-rows: 1
@@ -356,34 +361,54 @@ on commit 9e5b4bd (the sign-off rows):
      - ff_hot
      - Source
    * - output current, high range, model / transistors (uA)
-     - 6.741 / 6.733
-     - 2.388 / 2.588
-     - 12.76 / 12.63
+     - 6.741 / 6.878
+     - 2.393 / 2.606
+     - 12.83 / 12.83
      - model, extracted array
    * - error, high range (row ``model_hi``, at most 10 %)
-     - 0.12 %
-     - 7.71 %
-     - 1.02 %
+     - 1.99 %
+     - 8.17 %
+     - 0.02 %
      - 
    * - output current, low range, model / transistors (uA)
-     - 1.224 / 1.202
-     - 0.684 / 0.701
-     - 1.992 / 2.033
+     - 1.223 / 1.220
+     - 0.678 / 0.710
+     - 2.003 / 2.022
      - model, extracted array
    * - error, low range (row ``model_lo``, at most 10 %)
-     - 1.84 %
-     - 2.42 %
-     - 2.02 %
+     - 0.28 %
+     - 4.42 %
+     - 0.92 %
+     - 
+   * - output current after a start from 0 V, high range, model / transistors (uA)
+     - 6.741 / 6.823
+     - 2.393 / 2.589
+     - 12.83 / 12.80
+     - model, extracted array
+   * - error, high range (row ``model_start_hi``, at most 10 %)
+     - 1.19 %
+     - 7.58 %
+     - 0.19 %
+     - 
+   * - output current after a start from 0 V, low range, model / transistors (uA)
+     - 1.223 / 1.214
+     - 0.678 / 0.707
+     - 2.003 / 2.014
+     - model, extracted array
+   * - error, low range (row ``model_start_lo``, at most 10 %)
+     - 0.72 %
+     - 4.00 %
+     - 0.55 %
      - 
    * - input current, high range, model / transistors (uA)
-     - 96.1 / 88.2
-     - 49.3 / 45.4
-     - 164 / 155
+     - 96.1 / 89.0
+     - 49.3 / 45.3
+     - 164 / 156
      - model, extracted array
    * - input current, low range, model / transistors (uA)
-     - 14.6 / 13.7
-     - 9.24 / 8.97
-     - 22.7 / 22.3
+     - 14.6 / 13.9
+     - 9.23 / 9.05
+     - 22.8 / 22.4
      - model, extracted array
    * - V_TH,eff high (low) range (V)
      - 0.281 (0.199)
@@ -392,34 +417,37 @@ on commit 9e5b4bd (the sign-off rows):
      - model
    * - alpha_T high (low) range
      - 0.102 (0.090)
-     - 0.114 (0.111)
-     - 0.094 (0.099)
+     - 0.114 (0.114)
+     - 0.091 (0.092)
      - stage run
    * - slope factor n high (low) range
      - 1.29 (1.23)
-     - 1.06 (1.22)
+     - 1.05 (1.22)
      - 1.28 (1.21)
      - stage run
    * - conduction share D high (low) range
      - 0.893 (0.990)
      - 0.862 (0.985)
-     - 0.931 (0.994)
+     - 0.932 (0.994)
      - clock run
    * - comparator current from vout, high (low) range (nA)
-     - 34.6 (12.8)
+     - 34.6 (12.7)
      - 30.2 (12.4)
      - 38.7 (14.4)
      - schematic
 
 With the toggle stage both half periods are alike at every corner, and the model's one diode
-stands for both. At ss_cold the model still reads 7.7 % low in high range: there the p-well lags the
-diode's cathode by up to 0.11 V while it conducts, which steepens the diode's switching
-characteristic (n of 1.06), and the model has no term for that lag (``doc/failures.rst``).
+stands for both. At ss_cold the model still reads 8.2 % low in high range: there the p-well of a
+middle diode lags its cathode by up to 0.11 V while it conducts, which steepens the diode's
+switching characteristic (n of 1.05), and the model has no term for that lag. The first diode's
+p-well is held at its source by a switch gated from the chain's second node, so the transistors
+give the same current from the stage preset and after a start from 0 V (2.606 and 2.589 uA at
+ss_cold).
 
 The stretch figure, the model's regulated output in low range at 0.45 V in with 0.15 uA (parameters
-from the same block runs at 0.45 V, tt), is 1.244 V worst over the last 50 of 400 cycles
-(``signoff sim signoff/pump.toml model --corner tt --at vdd=0.45``). In that run the model's output
-current at a held 1.2 V is 3.6 % from the transistors'. Below the specified input range
+from the same block runs at 0.45 V, tt), is 1.244 V worst over the last 50 of 400 cycles in the
+clean-clone run. In that run the model's output current at a held 1.2 V is 2.7 % from the
+transistors'. Below the specified input range
 the bench runs the low range alone. The model's regulation is an ideal bang-bang loop on 100 pF with
 no comparator offset or delay, so this figure carries neither.
 

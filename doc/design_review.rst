@@ -281,6 +281,12 @@ an open item is listed in ``signoff/pending``.
        range change.
      - Rows ``dead_time_dip_hi``, ``dead_time_dip_lo`` and ``well_forward`` (the ``wells`` bench:
        start-up at ss_cold and ff_hot, the unloaded run and a range change under load).
+   * - 
+     - ss_cold, high range, 1.2 V held after a start from 0 V: the first p-wells float, 17.5 % off
+       the model.
+     - serious
+     - First well switches gated from na[2] and nb[2]; found after the reviews, not reviewed.
+     - Rows ``model_start_hi``, ``model_start_lo``.
 
 The stacked MIM units of the pump array (a cap_mim_m3_2 on every cap_mim_m3_1 unit) came after the
 second review, to hold the array within the area budget with the larger stage capacitance of R22.

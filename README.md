@@ -26,7 +26,7 @@ one deep n-well held at the output through a poly resistor.
 ## Results
 
 Figures below come from `signoff run signoff/pump.toml` in one clean-clone run of `.ci/run` on
-commit 9e5b4bd (23 min 51 s on 8 cores; the commits after it change documents only), and from
+commit 160153f (1 h 24 min on 8 cores; the commits after it change documents only), and from
 `signoff run signoff/pump_array.toml` in the same run. The clock chain and the comparator are
 simulated as schematics with estimated wire loads, and the pump array from its drawn layout (Magic
 extraction, capacitance only). A figure marked *open* misses its limit and is listed in
@@ -35,16 +35,16 @@ extraction, capacitance only). A figure marked *open* misses its limit and is li
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typ: mean output, high range, 1.5 uA | 1.2 to 1.4 V | 1.265 V | tt | met |
-| function: the same at every corner | 1.2 to 1.4 V | 1.250 V | ss_cold | met |
+| function: the same at every corner | 1.2 to 1.4 V | 1.249 V | ss_cold | met |
 | hi_load_vout: worst output, high range, 0.55 V, 1.5 uA | at least 1.2 V | 1.224 V | ss_cold | met |
 | lo_load_vout: worst output, low range, 0.55 V, 0.15 uA | at least 1.2 V | 1.234 V | ff_hot | met |
-| hi_noload_vmax: worst output, high range, 0.65 V, unloaded | at most 1.4 V | 1.321 V | ff_hot | met |
-| hi_efficiency: high range, 0.55 V, 1.5 uA, extracted array | at least 15 % | 17.7 % | tt | met |
-| lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.313 uA | tt | met |
-| hi_startup: to 1.1 V from a discharged output | at most 100 us | 70.6 us | ss_cold | met |
+| hi_noload_vmax: worst output, high range, 0.65 V, unloaded | at most 1.4 V | 1.326 V | tt | met |
+| hi_efficiency: high range, 0.55 V, 1.5 uA, extracted array | at least 15 % | 17.4 % | tt | met |
+| lo_idle_current: low range, 0.55 V, unloaded, bias included | at most 1.2 uA | 0.244 uA | tt | met |
+| hi_startup: to 1.1 V from a discharged output | at most 100 us | 70.9 us | ss_cold | met |
 | hi_load_vout_mismatch: 10 samples | at least 1.2 V | 1.222 V | tt | met |
-| model_hi: model against transistors, high range, 1.2 V held | at most 10 % | 7.71 % | ss_cold | met |
-| model_lo: the same, low range | at most 10 % | 2.42 % | ss_cold | met |
+| model_hi: model against transistors, high range, 1.2 V held | at most 10 % | 8.17 % | ss_cold | met |
+| model_lo: the same, low range | at most 10 % | 4.42 % | ss_cold | met |
 | lo_045_vout (stretch): model, low range, 0.45 V, 0.15 uA | at least 1.2 V | 1.244 V | tt | stretch, met |
 
 The project's own rows, in the same runs:
@@ -52,25 +52,26 @@ The project's own rows, in the same runs:
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | hi_load_margin, lo_load_margin: worst output at full load | at least 1.22 V | 1.224 V, 1.234 V | ss_cold, ff_hot | met |
-| dead_time_dip_hi, dead_time_dip_lo: fall of vout over a dead time | at most 6 mV | 4.90 mV, 3.84 mV | ss_cold | met |
+| dead_time_dip_hi, dead_time_dip_lo: fall of vout over a dead time | at most 6 mV | 4.51 mV, 3.74 mV | ss_cold | met |
 | cmp_toggles_hi, cmp_toggles_lo: edges of stop at each crossing of vref | at most 1 | 1, 1 | every corner | met |
-| lo_idle_all: low range, 0.55 V, unloaded, regulated, every corner | at most 1.2 uA | 0.875 uA | ff_hot | met |
+| lo_idle_all: low range, 0.55 V, unloaded, regulated, every corner | at most 1.2 uA | 0.968 uA | ff_hot | met |
 | ring_duty: clk high over the period | 45 to 55 % | 48.7 to 50.2 % | ss_cold, ff_hot | met |
 | frozen_state: stopped chain after 105 us, both ranges | 1 | 1 | every corner | met |
 | hi_load_mismatch_cold: 5 samples | at least 1.2 V | 1.218 V | ss_cold | met |
-| loop_stop_hi, loop_release_hi: crossing of vref to the pump's turn | at most 1.0 us | 2.60 us, 2.23 us | ss_cold | *open* |
-| loop_stop_lo, loop_release_lo | at most 10 us | 4.24 us (tt), 6.77 us (ff_hot) | | met |
-| startup_margin | at most 85 us | 70.6 us | ss_cold | met |
-| efficiency_margin, extracted array | at least 16 % | 17.7 % | tt | met |
-| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 2.00 mV | ss_cold | met |
+| loop_stop_hi, loop_release_hi: crossing of vref to the pump's turn | at most 1.0 us | 2.67 us, 2.23 us | ss_cold | *open* |
+| loop_stop_lo, loop_release_lo | at most 10 us | 4.24 us (tt), 6.76 us (ff_hot) | | met |
+| startup_margin | at most 85 us | 70.9 us | ss_cold | met |
+| efficiency_margin, extracted array | at least 16 % | 17.4 % | tt | met |
+| settling: cycles 50 to 75 against 75 to 100 | at most 10 mV | 0.62 mV | ss_cold | met |
 | hi_load_settled: 400 cycles | at least 1.2 V | 1.224 V | ss_cold | met |
 | overshoot_peak, overshoot_restarts: 1100 unloaded cycles | at most 1.4 V, at least 3 | 1.332 V, 4 | ff_hot | met |
 | well_forward: largest forward bias of a p-well, kit junctions | -1.4 to 0.4 V | 0.339 V | ss_cold | met |
-| pump_current_hi, pump_current_lo: output held at 1.2 V, 0.55 V | at least 2.5 uA, 0.22 uA | 2.67 uA, 0.714 uA | ss_cold | met |
+| pump_current_hi, pump_current_lo: output held at 1.2 V, 0.55 V | at least 2.5 uA, 0.22 uA | 2.80 uA, 0.716 uA | ss_cold | met |
+| model_start_hi, model_start_lo: model against transistors, 1.2 V held after a start from 0 V | at most 10 % | 7.58 %, 4.00 % | ss_cold | met |
 | ring_freq_hi, ring_freq_lo, ring_ratio | 950 to 1250 kHz, 95 to 125 kHz, 9 to 11 | 1057 to 1183 kHz, 104.9 to 111.9 kHz, 9.45 to 10.63 | | met |
-| plate_gap, dead_time_max, phase_overlap: at the plates | at least 10 ns, at most 100 ns, 0 | 34.5 ns (ff_hot), 65.8 ns (ss_cold), 0 | | met |
+| plate_gap, dead_time_max, phase_overlap: at the plates | at least 10 ns, at most 100 ns, 0 | 34.8 ns (ff_hot), 65.9 ns (ss_cold), 0 | | met |
 | stop_edges, stop_runts, release_runts | at most 1, 0, 0 | 1, 0, 0 | ss_cold | met |
-| driver_ratio, driver_ratio_cold: against ideal edges | at least 97 %, 90 % | 98.1 %, 91.3 % (80 cycles) | tt, ss_cold | met |
+| driver_ratio, driver_ratio_cold: against ideal edges | at least 97 %, 90 % | 98.3 %, 91.0 % (80 cycles) | tt, ss_cold | met |
 | driver_charge | at most 7.5 pC | 5.76 pC | tt | met |
 | chain_leakage: stopped drivers | at most 0.1 uA | 0.055 uA | tt | met |
 | cmp_trip_level, cmp_stop_low | 1.24 to 1.26 V, at most 0.2 V | 1.2486 to 1.2508 V, 0.130 V | | met |
@@ -80,24 +81,26 @@ The project's own rows, in the same runs:
 | cmp_ramp_*: 15 mV/us and 1.5 mV/us ramps | at most 0.4 us, 4 us | 1.63 us, 5.95 us | ff_hot | *open* |
 | cmp_offset: 3 sigma of 30 samples | at most 10 mV | 7.8 mV | tt, low range | met |
 | stage_alpha_t, stage_reverse_current | at most 0.05, 30 nA | 0.042 (ss_cold), 10.1 nA (ff_hot) | | met |
-| array_current: drawn array alone, 1.2 V | at least 2.0 uA | 2.24 uA | ss_cold | met |
+| array_current: drawn array alone, 1.2 V | at least 2.0 uA | 2.31 uA | ss_cold | met |
 | array_area: drawn array alone | at most 250,000 um2 | 247,192 um2 | | met |
 
-The ring now runs at twice the clock rate into a toggle stage, so the clock's duty is within 1.3
-points of 50 % at every corner, where it was 41.1 % at ss_cold and 61.9 % at ff_hot. With both half
-periods alike the model's one diode stands for both again, and model_hi reads 7.7 % at ss_cold
-(11.1 % before). In low range the drivers' shared n-well goes to vout where they leak, so the
-low-range idle current is 0.875 uA at ff_hot, within the 1.2 uA limit at every corner; the budget is
-written line by line in `doc/datasheet.rst`. The comparator still misses its delay rows by a factor
-of three to four, and the loop delay follows; four design rounds and the gm-limited analysis are in
-`doc/failures.rst`. The array's area row holds the drawn array alone, so the clock chain, the well
-cell and the comparator, which are not drawn, will take the IP past its 0.25 mm2 budget.
+The model agrees with the transistors within 8.2 % at every corner in both ranges, whether the
+held output is reached from the stage preset or from a start at 0 V. The first diode's well switch
+takes its gate from the chain's second node, so the first p-wells settle within tens of periods
+from any start. The ring runs at twice the clock
+rate into a toggle stage, so the clock's duty is within 1.4 points of 50 % at every corner. In
+low range the drivers' shared n-well goes to vout where they leak, and the low-range idle current
+is within the 1.2 uA limit at every corner; the budget is written line by line in
+`doc/datasheet.rst`. The comparator still misses its delay rows by a factor of three to four, and
+the loop delay follows; four design rounds and the gm-limited analysis are in `doc/failures.rst`.
+The array's area row holds the drawn array alone, so the clock chain, the well cell and the
+comparator, which are not drawn, will take the IP past its 0.25 mm2 budget.
 
 Figures that carry no row, from the same run (`chain_leak` and `ring` benches, corner input):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| idle input current, stopped chain, high range (low range) | 0.36 (0.11) uA | 0.25 (0.047) uA | 9.23 (0.73) uA |
+| idle input current, stopped chain, high range (low range) | 0.37 (0.11) uA | 0.25 (0.047) uA | 9.23 (0.73) uA |
 | halted ring alone, high range (low range) | 283 (27) nA | 222 (22) nA | 479 (191) nA |
 | ring input current while running, high (low) range | 0.96 (0.12) uA | 0.72 (0.095) uA | 1.38 (0.36) uA |
 | drivers' well in low range | at vin | at vin | at vout |
@@ -114,9 +117,9 @@ The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 ![Pump array layout](doc/plots/pump_array.png)
 
 The regulation plot is drawn by `doc/plots/regulation.py` from the regulation runs of the
-clean-clone run on commit 9e5b4bd, the output current against vout by `doc/plots/iout.py` from the
-model runs of `make plots` on an earlier tree (before the toggle stage and the drivers' well cell,
-not redrawn since), and the layout by `doc/plots/layout.py` from the GDS that `make layout` builds.
+clean-clone run on commit 160153f, the output current against vout by `doc/plots/iout.py` from the
+model runs of `make plots` on an earlier tree (before the toggle stage, the drivers' well cell and
+the first diode's well switch, not redrawn since), and the layout by `doc/plots/layout.py` from the GDS that `make layout` builds.
 
 ## Ports
 
@@ -141,10 +144,13 @@ reservoir the IP needs.
   flow in `model/sizing.py` (inputs in `model/sizing.toml`, device figures from the stage bench at
   ss_cold, and the clock chain's transfer fraction of 0.817 measured on the held-output bench at
   ss_cold). Two cross-coupled minimum devices keep each p-well at its diode's source in both
-  half-cycles. The stage node is the shared metal4 plate of each stacked unit, shielded by the
+  half-cycles. The first diode's anode is vin, which stands less than an lvt threshold above na[1]
+  at ss, 0 C, so the switch that ties its p-well to na[1] takes its gate from na[2] (nb[2] in chain
+  B), which is high while na[1] is low. The stage node is the shared metal4 plate of each stacked unit, shielded by the
   phase on metal3 and metal5, and no metal runs under a bottom plate.
 - **Layout.** `layout/pump_array.tcl` places the kit's device cells in Magic from the sizing flow's
-  output: chains A and B alike, every diode in its own p-well with its two bulk switches, one deep
+  output: chains A and B alike, every diode in its own p-well with its two bulk switches (the first
+  diode's in a cell of its own, whose switch gate runs on metal2 to the na[2] strap), one deep
   n-well with a contacted n-well ring, and MOS decoupling of vin beside the capacitors. Magic
   extracts no well junction as a device, so the script writes each p-well's capacitance to the deep
   n-well into the simulated netlist at the kit diode's value at tt (see `doc/failures.rst`).
@@ -180,7 +186,8 @@ reservoir the IP needs.
   comparator's current. `model/model_bench.py` takes its 13 parameters at each corner from a clock
   run on the drawn array, a stage run on the recorded plates (I_S and n fitted, alpha_T from the
   nodes' charge balance) and a comparator run, then compares it in Icarus with the whole IP held at
-  1.2 V. The datasheet gives the parameters and both currents at each corner.
+  1.2 V, once from the stage preset (cycles 80 to 100) and once after a start from 0 V (cycles 150
+  to 300). The datasheet gives the parameters and both currents at each corner.
 - **Logic.** Every gate runs from the 0.55 V input, below every Liberty corner of the kit's standard
   cells, so the stop latch, the gating and the phase generator are transistor cells. The IP has no
   synthesised logic, and the logic clauses of the check (self-checking bench, Icarus reset test,
@@ -226,7 +233,7 @@ Three planted faults are patches in `tests/faults/` that signoff applies to a co
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `comparator_inputs_swapped` | vout and vref exchanged on the input pair | `function_typ` |
-| `stage_wrong_phase` | chain A's second capacitor on phi1, in schematic and layout alike | `model_lo`: the transistors' current drops while the model's parameters do not (24.6 % off at tt in `signoff sim signoff/pump.toml model --corner tt --at vdd=0.55` on a patched copy) |
+| `stage_wrong_phase` | chain A's second capacitor on phi1, in schematic and layout alike | `model_lo`: the transistors' current drops while the model's parameters do not (21.7 % off at tt, 41.2 % at ss_cold and 8.3 % at ff_hot in the fault run of the clean-clone run) |
 | `dnw_tie_missing` | the deep n-well ring's tie to its resistor and decoupling left out of the layout script | LVS of `pump_array` |
 
 ## Documents
