@@ -64,6 +64,18 @@ proc stack24 {x y half} {
 # terminals are the metal2 bars a (left) and k (right). The first diode's cell
 # leaves the upper switch's gate off the anode and brings it up on metal2 to
 # first_gate_y, where the floorplan joins it to the chain's second node.
+set pitch 0.79
+set half_span [expr {$row_fingers * $pitch / 2.0}]
+set ring_x [expr {$half_span + 0.655}]
+set ring_y 6.415
+set switch_x [expr {$ring_x + 0.6 + 0.875}]
+set a_x [expr {-$ring_x - 2.18}]
+set k_x [expr {$switch_x + 1.7}]
+# With an even finger count a row ends on an anode strip, which the middle
+# gate line must reach.
+set last_anode [expr {-$half_span + 2 * ($row_fingers / 2) * $pitch}]
+set gate_x [expr {max($half_span - 0.165, $last_anode + 0.115)}]
+
 set first_gate_y 8.4
 foreach cell {stage_diode input_diode} {
     cellname create $cell
@@ -72,18 +84,6 @@ foreach cell {stage_diode input_diode} {
         set diode [generate sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf $row_fingers m 2 guard 1]
         set switch [generate sky130_fd_pr__nfet_01v8_lvt w 0.5 l 0.15 nf 1 guard 1 botc 0]
     }
-
-    set pitch 0.79
-    set half_span [expr {$row_fingers * $pitch / 2.0}]
-    set ring_x [expr {$half_span + 0.655}]
-    set ring_y 6.415
-    set switch_x [expr {$ring_x + 0.6 + 0.875}]
-    set a_x [expr {-$ring_x - 2.18}]
-    set k_x [expr {$switch_x + 1.7}]
-    # With an even finger count a row ends on an anode strip, which the middle
-    # gate line must reach.
-    set last_anode [expr {-$half_span + 2 * ($row_fingers / 2) * $pitch}]
-    set gate_x [expr {max($half_span - 0.165, $last_anode + 0.115)}]
 
     place $diode 0 0
     place $switch $switch_x 3.0
