@@ -26,7 +26,8 @@ one deep n-well held at the output through a poly resistor.
 ## Results
 
 Figures below come from `signoff run signoff/pump.toml` in one clean-clone run of `.ci/run` on
-commit 160153f (1 h 24 min on 8 cores; the commits after it change documents only), and from
+commit 160153f (1 h 24 min on 8 cores; the commits after it change documents, and the order of the
+layout script with the same extracted netlist), and from
 `signoff run signoff/pump_array.toml` in the same run. The clock chain and the comparator are
 simulated as schematics with estimated wire loads, and the pump array from its drawn layout (Magic
 extraction, capacitance only). A figure marked *open* misses its limit and is listed in
